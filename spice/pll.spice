@@ -1,0 +1,30 @@
+* pll: fast-wake 48 MHz clock multiplier, top level
+.subckt pll ref_in en clk_out vdd vddd vss
+
+* blocks
+xbias en ib_cp ib_vco ib_buf hold vdd vss bias
+xrefbuf ref_in en ref_ck vdd vss refbuf
+xpfd ref_ck fb_ck hold up upb dn dnb vdd vss pfd
+xcp up upb dn dnb ib_cp ib_buf en vctrl vdd vss cp
+xlpf vctrl en vdd vss lpf
+xvco_ctrl vctrl ib_vco hold pctl vdd vss vco_ctrl
+xvco_core pctl hold vco_ck clk_out vdd vss vco_core
+xdiv4 vco_ck hold fb_ck vdd vss div4
+
+* estimated wire loads between blocks
+xw_en en vss cparasitic c=8f          ; pin to four blocks
+xw_hold hold vss cparasitic c=15f     ; runs to pfd, ring, dividers
+xw_ref_ck ref_ck vss cparasitic c=5f
+xw_fb_ck fb_ck vss cparasitic c=5f
+xw_up up vss cparasitic c=3f
+xw_upb upb vss cparasitic c=3f
+xw_dn dn vss cparasitic c=3f
+xw_dnb dnb vss cparasitic c=3f
+xw_vctrl vctrl vss cparasitic c=10f   ; pump, filter and follower gate
+xw_pctl pctl vss cparasitic c=8f
+xw_vco_ck vco_ck vss cparasitic c=5f
+xw_clk_out clk_out vss cparasitic c=5f
+xw_ib_cp ib_cp vss cparasitic c=5f
+xw_ib_buf ib_buf vss cparasitic c=5f
+xw_ib_vco ib_vco vss cparasitic c=5f
+.ends pll

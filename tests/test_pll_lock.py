@@ -1,0 +1,64 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import pll_lock  # noqa: E402
+from pllmeas import MeasureError  # noqa: E402
+
+
+def waves_of(edges, duty, current, t_enable=100e-9, stop=8.1e-6, step=20e-12, vdd=1.2):
+    """A sampled clock rising on the given edges, with the given duty cycle, and a flat supply current."""
+    time = np.arange(0, stop, step)
+    clock = np.zeros_like(time)
+    for first, second in zip(edges[:-1], edges[1:]):
+        clock[(time >= first) & (time < first + duty * (second - first))] = vdd
+    en = np.where(time >= t_enable, vdd, 0.0)
+    return {"time": time, "v(clk_out)": clock, "v(en)": en, "i(vidd)": np.full_like(time, current)}
+
+
+def settling_edges(t_settle, stop, target=48e6, start=30e6, t_enable=100e-9):
+    edges, time = [], t_enable + 20e-9
+    while time < stop:
+        frequency = target if time >= t_settle else start + (target - start) * (time / t_settle)
+        time += 1 / frequency
+        edges.append(time)
+    return np.array(edges)
+
+
+def test_locked_clock():
+    results = pll_lock.figures(waves_of(settling_edges(3.1e-6, 8.1e-6), 0.49, 600e-6), 1.2)
+    assert 2.8 < results["lock_time_us"] < 3.0
+    assert results["freq_error_ppm"] < 50
+    assert results["duty_pct"] == pytest.approx(49, abs=0.2)
+    assert results["idd_locked_ua"] == pytest.approx(600, rel=1e-6)
+
+
+def test_clock_at_half_rate_never_locks():
+    edges = np.arange(200e-9, 8.1e-6, 1 / 24e6)
+    results = pll_lock.figures(waves_of(edges, 0.5, 300e-6), 1.2)
+    assert results["lock_time_us"] == pytest.approx(8.0, abs=0.05)
+    assert results["freq_error_ppm"] == pytest.approx(5e5, rel=1e-3)
+
+
+def test_dead_clock_reports_the_run():
+    results = pll_lock.figures(waves_of(np.array([]), 0.5, 10e-6), 1.2)
+    assert results["lock_time_us"] == pytest.approx(8.0, abs=0.05)
+    assert results["freq_error_ppm"] >= 1e6
+    assert "duty_pct" not in results
+
+
+def test_missing_enable_fails():
+    waves = waves_of(settling_edges(3e-6, 8.1e-6), 0.5, 1e-4)
+    waves["v(en)"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        pll_lock.figures(waves, 1.2)
+
+
+def test_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert pll_lock.main() == 1
+    assert "not run by signoff" in capsys.readouterr().err

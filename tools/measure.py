@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Figures from bench waveforms, run by signoff after a deck (post)."""
+
+import argparse
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pllmeas  # noqa: E402
+from pllmeas import MeasureError  # noqa: E402
+
+ICP_LOW = 0.85
+ICP_HIGH = 1.2
+
+
+def run_dir():
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
+def in_run_dir(path):
+    return path if os.path.isabs(path) else os.path.join(run_dir(), path)
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def t90(args):
+    waves = pllmeas.read_wrdata(in_run_dir(args.data))
+    time = waves["time"]
+    vdd = supply()
+    event = pllmeas.column(waves, args.event)
+    level = vdd / 2 if args.level == "half" else float(args.level)
+    t_event = pllmeas.first_crossing(time, event, level, "rise")
+
+    current = pllmeas.column(waves, "ib")
+    hold = pllmeas.column(waves, "v(hold)")
+    rail = pllmeas.column(waves, "v(vdd)")
+    final_ratio = current[-1] / args.nominal
+    released = hold[-1] < rail[-1] / 2
+
+    # hold's last fall, and the supply at that moment
+    falls = pllmeas.crossings(time, hold - rail / 2, 0.0, "fall")
+    if released and len(falls):
+        release = falls[-1]
+        print(f"hold_release_ns = {(release - t_event) * 1e9:.3f}")
+        print(f"vdd_release_v = {float(pllmeas.np.interp(release, time, rail)):.4f}")
+
+    # a bias that never started or sits outside its planned range has no settling time
+    valid = released and ICP_LOW <= final_ratio <= ICP_HIGH
+    settle = pllmeas.settle_time(time, current, t_event) if valid else time[-1] - t_event
+    print(f"final_ua = {current[-1] * 1e6:.4f}")
+    print(f"final_ratio = {final_ratio:.4f}")
+    print(f"bias_ok_end = {int(released)}")
+    print(f"t90_ns = {settle * 1e9:.3f}")
+    if not valid:
+        print("bias did not start: hold high at the end or final current outside "
+              f"{ICP_LOW} to {ICP_HIGH} of {args.nominal * 1e6:g} uA", file=sys.stderr)
+
+
+def offstate(args):
+    log_path = in_run_dir(args.log)
+    if not os.path.isfile(log_path):
+        raise MeasureError(f"{log_path}: no such file")
+    with open(log_path) as handle:
+        log_text = handle.read()
+    if pllmeas.operating_point_fell_back(log_text):
+        raise MeasureError("the operating point fell back to a transient one")
+
+    vdd = supply()
+    nodes = read_node_voltages(in_run_dir(args.nodes))
+    rails = {"vdd", "vss", "0", "vddd"}
+    floating = sorted(name for name, value in nodes.items()
+                      if name not in rails and min(abs(value), abs(vdd - value)) > args.margin)
+    for name in floating:
+        print(f"floating node {name} at {nodes[name]:.3f} V", file=sys.stderr)
+    print(f"floating_nodes = {len(floating)}")
+
+
+def read_node_voltages(path):
+    """Node voltages from an ngspice 'print all' after op: lines 'v(node) = value' or 'node = value'."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    nodes = {}
+    pattern = re.compile(r"^\s*(?:v\()?([^\s()=]+)\)?\s*=\s*([-+0-9.eE]+)\s*$")
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            match = pattern.match(line)
+            if not match:
+                raise MeasureError(f"{path}: unparsed line: {line.strip()}")
+            name = match.group(1).lower()
+            if name.endswith("#branch"):
+                continue
+            nodes[name] = float(match.group(2))
+    if not nodes:
+        raise MeasureError(f"{path}: no node voltages")
+    return nodes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    settle = commands.add_parser("t90", help="bias settling after an event")
+    settle.add_argument("data")
+    settle.add_argument("--event", required=True, help="vector whose rising crossing starts the clock")
+    settle.add_argument("--level", required=True, help="crossing level in volts, or 'half' for vdd/2")
+    settle.add_argument("--nominal", required=True, type=float, help="design value of ib in amperes")
+    settle.set_defaults(handler=t90)
+
+    off = commands.add_parser("offstate", help="nodes away from the rails with en low")
+    off.add_argument("--nodes", default="nodes.txt")
+    off.add_argument("--log", default="run.log")
+    off.add_argument("--margin", type=float, default=0.1)
+    off.set_defaults(handler=offstate)
+
+    args = parser.parse_args(argv)
+    try:
+        args.handler(args)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+"""Running ngspice decks from the project's command benches."""
+
+import glob
+import os
+import re
+import subprocess
+
+from pllmeas import MeasureError
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+ERRORS = re.compile(r"^(error|.*\berror:|.*fatal|.*timestep too small|.*singular matrix|.*simulation interrupted|"
+                    r".*no such vector|.*could not find|.*unknown subckt|.*measure.*failed)",
+                    re.IGNORECASE | re.MULTILINE)
+
+
+class Corner:
+    """The corner that signoff hands a command bench through its environment."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise MeasureError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.folder = os.environ["SIGNOFF_DIR"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.name = os.environ.get("SIGNOFF_CORNER", "")
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        self.options = os.environ.get("PLL_SPICE_OPTIONS", "method=gear reltol=1e-4")
+
+    def preamble(self, title):
+        return (f"{title}\n.include {self.header}\n.include {self.netlist}\n"
+                f".include {os.path.join(ROOT, 'spice', 'pll.spice')}\n.options {self.options}\n")
+
+
+def write_spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = sorted(glob.glob(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi", "*.osdi")))
+    if not osdi:
+        raise MeasureError(f"no OSDI models under {pdk}/ihp-sg13g2")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def run_deck(folder, name, text, timeout_s=3600):
+    """Write NAME.sp in folder, run it in batch mode and return its log; any error raises."""
+    write_spiceinit(folder)
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    log_path = os.path.join(folder, name + ".log")
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                    timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"{name}: ngspice ran over {timeout_s} s")
+    with open(log_path) as handle:
+        log_text = handle.read()
+    if result.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exited with {result.returncode}; see {log_path}")
+    found = ERRORS.search(log_text)
+    if found:
+        raise MeasureError(f"{name}: {found.group(0).strip()} (see {log_path})")
+    return log_text
+
+
+def read_values(log_text, names):
+    """Values printed by the deck as 'name = number'."""
+    values = {}
+    for name in names:
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE)
+        if not match:
+            raise MeasureError(f"the deck printed no {name}")
+        values[name] = float(match.group(1))
+    return values
