@@ -1,5 +1,6 @@
 * cp_buffer: loop gain of the pump's dummy-node buffer, and the pump current
 .include spice/cp.spice
+.include spice/bias.spice
 .include spice/lpf.spice
 
 * supplies and enable
@@ -16,8 +17,8 @@ rdnb dnb high 1k
 
 * buffer with its loop broken between the output and the inverting input
 * The pump is idle (up and dn low), so both sources stay on the dummy node as in lock.
-iref_cp ib_cp 0 10u
-iref_buf ib_buf 0 10u
+xbias en ib_cp ib_vco ib_buf hold vdd 0 bias
+xmp_vco ib_vco ib_vco vdd vdd sg13_lv_pmos w=2u l=1u
 xpump up upb dn dnb ib_cp en vctrl dummy vdd 0 cp_pump
 xbuf vctrl feedback dummy ib_buf en vdd 0 cp_ota
 lbreak dummy feedback 1e6
@@ -31,12 +32,12 @@ xlpf vctrl en vdd 0 lpf
 xwire vctrl 0 cparasitic c=20f
 
 * whole pump with up, then dn, held on into vctrl = 0.6 V
-iup_cp ib_cp_up 0 10u
-iup_buf ib_buf_up 0 10u
+xbias_up en ib_cp_up ib_vco_up ib_buf_up hold_up vdd 0 bias
+xmp_vco_up ib_vco_up ib_vco_up vdd vdd sg13_lv_pmos w=2u l=1u
 xcp_up high low low high ib_cp_up ib_buf_up en vctrl_up vdd 0 cp
 vmeas_up vctrl_up hold 0
-idn_cp ib_cp_dn 0 10u
-idn_buf ib_buf_dn 0 10u
+xbias_dn en ib_cp_dn ib_vco_dn ib_buf_dn hold_dn vdd 0 bias
+xmp_vco_dn ib_vco_dn ib_vco_dn vdd vdd sg13_lv_pmos w=2u l=1u
 xcp_dn low high high low ib_cp_dn ib_buf_dn en vctrl_dn vdd 0 cp
 vmeas_dn vctrl_dn hold 0
 

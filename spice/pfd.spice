@@ -15,8 +15,8 @@ xmn_c2 clkd clkb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmp_load master clkd vdd vdd sg13_lv_pmos w=0.6u l=0.13u     ; D tied high
 xmp_mn1 masterb master vdd vdd sg13_lv_pmos w=0.6u l=0.13u   ; NAND with rstb
 xmp_mn2 masterb rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmn_mn1 masterb master mstack vss sg13_lv_nmos w=0.6u l=0.13u ; two-high stack
-xmn_mn2 mstack rstb vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmn_mn1 masterb rstb mstack vss sg13_lv_nmos w=0.6u l=0.13u   ; reset on top, so mstack sits at vss in sleep
+xmn_mn2 mstack master vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmp_mf masterf masterb vdd vdd sg13_lv_pmos w=0.3u l=0.13u   ; minimum, keeper only
 xmn_mf masterf masterb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmn_mg master clk masterf vss sg13_lv_nmos w=0.3u l=0.13u    ; keeper gate, closed while clk is low
@@ -70,8 +70,8 @@ xmp_h holdb hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u         ; hold is static, s
 xmn_h holdb hold vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmp_r1 rst bothd vdd vdd sg13_lv_pmos w=3u l=0.13u           ; drives the reset of both flip-flops
 xmp_r2 rst holdb vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmn_r1 rst bothd rstack vss sg13_lv_nmos w=3u l=0.13u
-xmn_r2 rstack holdb vss vss sg13_lv_nmos w=3u l=0.13u
+xmn_r1 rst holdb rstack vss sg13_lv_nmos w=3u l=0.13u        ; hold on top, so rstack sits at vss in sleep
+xmn_r2 rstack bothd vss vss sg13_lv_nmos w=3u l=0.13u
 xmp_rb rstb rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u          ; two master NAND gates
 xmn_rb rstb rst vss vss sg13_lv_nmos w=0.6u l=0.13u
 

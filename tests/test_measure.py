@@ -73,7 +73,8 @@ def test_t90_unknown_vector_fails(tmp_path):
 def test_offstate_counts_nodes_off_the_rails(tmp_path):
     (tmp_path / "run.log").write_text("Doing analysis at TEMP = 85.0\n")
     (tmp_path / "nodes.txt").write_text("vdd = 1.32\nxbias.ng = 1.31\nxcp.pg = 0.7\nxvco.n1 = 0.05\n"
-                                        "xlpf.nz = 0.15\nvsup#branch = -1e-9\n")
+                                        "xlpf.nz = 0.15\nvsup#branch = -1e-9\nn.xbias.xr.nr1#flow(b_re1) = 0.5\n"
+                                        "n.xcp.xm1.nsg13_lv_nmos#gp = 0.6\n")
     code, figures, error = run(["offstate"], tmp_path, vdd="1.32")
     assert code == 0
     assert figures["floating_nodes"] == 2

@@ -14,10 +14,10 @@ from pllmeas import MeasureError  # noqa: E402
 F_REF = 24e6
 N = 4
 F_LOCK = F_REF * N
-STAIR = 400e-9
-SETTLE = 150e-9
-T_START = 600e-9
-COARSE = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+STAIR = 300e-9
+SETTLE = 100e-9
+T_START = 300e-9
+COARSE = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8]
 HEADROOM = 0.2
 AC_GRID = "dec 50 1e3 1e9"
 
@@ -47,9 +47,9 @@ def staircase(levels):
 def tuning_deck(corner, levels, name):
     stop = T_START + len(levels) * STAIR
     return corner.preamble(f"{name}: VCO frequency on a vctrl staircase") + bias_on(corner.vdd) + f"""
+* vctrl sees gates only, so 1 kOhm settles each step in nanoseconds
 vstair stair 0 pwl({staircase(levels)})
 rstair stair vctrl 1k
-xlpf vctrl en vdd 0 lpf
 xctrl vctrl ib_vco hold pctl vdd 0 vco_ctrl
 xcore pctl hold vco_ck clk_out vdd 0 vco_core
 xdiv vco_ck hold fb_ck vdd 0 div4
@@ -60,7 +60,7 @@ xw_fb fb_ck 0 cparasitic c=10f
 .save v(vco_ck)
 .control
 set filetype=binary
-tran 20p {stop:.4e}
+tran 50p {stop:.4e}
 write {name}.raw v(vco_ck)
 .endc
 .end
@@ -130,7 +130,7 @@ print icp_up_high_a
 
 # delay from a VCO edge through div4, PFD and pump to half the down current
 
-def delay_deck(corner, vlock, cycles=24):
+def delay_deck(corner, vlock, cycles=20):
     # the VCO stand-in runs 5% fast, so fb_ck walks through every phase of ref_ck
     period = 1 / (F_LOCK * 1.05)
     return corner.preamble("loop_pm_delay: feedback edge to pump current") + bias_on(corner.vdd) + f"""
@@ -147,7 +147,7 @@ vmeas vctrl_f vctrl 0
 .save v(vco_ck) v(fb_ck) i(vmeas)
 .control
 set filetype=binary
-tran 10p {T_START + cycles / F_REF:.4e}
+tran 20p {T_START + cycles / F_REF:.4e}
 write loop_pm_delay.raw v(vco_ck) v(fb_ck) i(vmeas)
 .endc
 .end
@@ -183,8 +183,10 @@ rdn 0 dn 1k
 rdnb hi dnb 1k
 xcp up upb dn dnb ib_cp ib_buf en vctrl vdd 0 cp
 xlpf vctrl en vdd 0 lpf
+* The ring is held in reset as a load: a running ring has no DC operating point,
+* and in reset its control devices are in triode, which loads pctl a little more.
 xctrl vctrl ib_vco hold_low pctl vdd 0 vco_ctrl
-xcore pctl hold_low vco_ck clk_out vdd 0 vco_core
+xcore pctl vdd vco_ck clk_out vdd 0 vco_core
 vhold hold_low 0 0
 xw_vctrl vctrl 0 cparasitic c=10f
 xw_pctl pctl 0 cparasitic c=8f
@@ -196,7 +198,7 @@ iac 0 vctrl dc 0 ac 1
 * the follower alone, driven by a voltage
 vdrive drive 0 dc {vlock:.4f} ac 1
 xctrl2 drive ib_vco2 hold_low pctl2 vdd 0 vco_ctrl
-xcore2 pctl2 hold_low vco_ck2 clk_out2 vdd 0 vco_core
+xcore2 pctl2 vdd vco_ck2 clk_out2 vdd 0 vco_core
 xbias2 en ib_cp2 ib_vco2 ib_buf2 hold2 vdd 0 bias
 xw_pctl2 pctl2 0 cparasitic c=8f
 .control

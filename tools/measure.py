@@ -82,7 +82,10 @@ def offstate(args):
 
 
 def read_node_voltages(path):
-    """Node voltages from an ngspice 'print all' after op: lines 'v(node) = value' or 'node = value'."""
+    """Node voltages from an ngspice 'print all' after op: lines 'node = value'.
+
+    Names with '#' are branch currents and the internal nodes of compiled device models, not nets.
+    """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     nodes = {}
@@ -91,12 +94,13 @@ def read_node_voltages(path):
         for line in handle:
             if not line.strip():
                 continue
+            name = line.split("=")[0].strip()
+            if "#" in name:
+                continue
             match = pattern.match(line)
             if not match:
                 raise MeasureError(f"{path}: unparsed line: {line.strip()}")
             name = match.group(1).lower()
-            if name.endswith("#branch"):
-                continue
             nodes[name] = float(match.group(2))
     if not nodes:
         raise MeasureError(f"{path}: no node voltages")

@@ -5,7 +5,7 @@ import os
 import re
 import subprocess
 
-from pllmeas import MeasureError
+from pllmeas import MeasureError, operating_point_fell_back
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 ERRORS = re.compile(r"^(error|.*\berror:|.*fatal|.*timestep too small|.*singular matrix|.*simulation interrupted|"
@@ -65,6 +65,8 @@ def run_deck(folder, name, text, timeout_s=3600):
     found = ERRORS.search(log_text)
     if found:
         raise MeasureError(f"{name}: {found.group(0).strip()} (see {log_path})")
+    if operating_point_fell_back(log_text):
+        raise MeasureError(f"{name}: the operating point fell back to a transient one (see {log_path})")
     return log_text
 
 

@@ -2,6 +2,24 @@
 
 Failures met while designing, each with its cause and the fix. Figures are schematic unless a note says otherwise.
 
+## Bias
+
+**Current spread of 0.78 to 1.27 of typical.** DIBL in the wide pair device, the narrow one running out of saturation at fast and 85 C (about 40 mV across it), and PMOS mirror error. Fix: the pair is cascoded from a follower on the cascode line, the PMOS mirror has low-voltage cascodes, and a small triode NMOS in series with the rsil flattens the temperature curve. The spread is now 0.861 to 1.183 (bias_enable, schematic).
+
+**Leakage while disabled.** Long-L lv NMOS switches leak about 10 nA/um at fast and 85 C, against about 1.9 nA/um at minimum length. Fix: minimum-length cut switches and 0.2 um logic PMOS.
+
+**Gate leakage.** Thin-oxide NMOS gates leak about 4 nA/um2 at fast and 85 C, so gates left on while disabled drew about 40 nA. Fix: those gates are driven from en-derived nodes.
+
+**Nodes mid-rail while disabled.** Schmitt trigger internals and series-stack midpoints sat one threshold from a rail. Fix: plain inverters and reordered stacks.
+
+**False hold release.** A supply sense taken from a resistor drop in the core current read "good" while the core was short of headroom on a ramp, and bias_ok rose at low supply. Fix: a supply lockout that uses no core current (an rhigh-fed NMOS diode against a PMOS detector), a start-up branch that runs only when the lockout is clear, and a bias_ok sense that reads "not ok" with no core current.
+
+**Core ringing near 10 MHz.** It appeared after the cascodes moved to minimum length. Fix: a 4u x 4u gate capacitor on the cascode line.
+
+**Timestep too small at the lockout snap.** The rhigh model stalled ngspice where the lockout switches. Fix: a 3u x 3u capacitor on supply_ok.
+
+**Apparent 3% ripple in the bias current.** It was an artefact of trapezoidal integration in the ammeter current and disappears with gear.
+
 ## VCO core
 
 **Tuning sign reversed.** The first delay cell had a strong cross-coupled PMOS pair (0.5u/0.13u) in parallel with the control pair and the NMOS pair on a footer switch. The frequency fell as the control current rose (2.1 GHz at 5 uA, stopped at 40 uA), because the control current only fought the NMOS pull-down. Fix: the control pair now feeds the cross-coupled PMOS in series (next notes).
@@ -15,6 +33,14 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 ## VCO control
 
 **The threshold-cancelling V-to-I has no headroom at 1.08 V.** The planned PMOS follower into an rppd-degenerated NMOS puts the NMOS source at about vctrl, and its drain feeds a PMOS diode at vdd - Vsg, about 0.55 V at -40 C. At the slow corner it therefore cannot follow vctrl to 0.85 V, and the follower itself clips at vdd near vctrl = 0.55 V. A plain NMOS branch added for the top of the range brought the NMOS threshold back, and the tuning curve moved by about 0.25 V over corners: f(0.85 V) was 88 MHz at slow (limit 115) and f(0.35 V) 84 MHz at fast (limit 80), from vco_tune on the first cut. Fix: see the forced-resistor V-to-I below.
+
+**Ring frequency per current falls at slow.** The delay is the time for a rising output to reach the next cell's NMOS switching point, which is close to the NMOS threshold, so the ring gives 1.6 to 1.75 times less frequency per current at slow than at fast, and rppd (+10% at slow) adds to the spread. A pure vctrl/R with a floor can at best just touch 80 and 115 MHz. Fix: a copy of ib_vco (5.4 uA) is added at the resistor node, so the ring current starts near vctrl = 0.2 V and the slope is steeper. The range rows now pass at every corner (vco_tune, schematic), but Kvco near lock is 188 to 277 MHz/V instead of the planned 160, and the lock point at fast is 0.43 V.
+
+**Five-transistor amplifier could not reach the rails.** Its output cannot fall below its tail node, about a gate-source voltage under vctrl, so near vctrl = vdd it would starve the ring and f would drop at the top. Fix: mirrored outputs that swing to both rails.
+
+**Peaking in the V-to-I loop.** With an undegenerated pair the amplifier loop had 29 to 37 degrees of margin and 7 to 11 dB of peaking. An 860 fF cap cured the peaking but slewed pctl so slowly after hold that f(0.35 V) at slow could not be measured. Fix: 50 kOhm of degeneration in the pair and 250 fF on pctl, for 65 to 68 degrees and a 60 to 80 MHz pole.
+
+**Offset of the forced node.** With degeneration, the resistor node sat 50 to 80 mV above vctrl because of the 0.5 um mirrors. Fix: mirrors at L = 1 um, offset now under 30 mV.
 
 ## Charge pump
 
