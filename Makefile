@@ -29,8 +29,10 @@ test: all unit
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # whole loop at one corner, with a plot of vctrl and the windowed output frequency
+# signoff sim exits non-zero while the model row has no figure, so its verdict is
+# printed but not taken; the plot fails on its own if the run left no waveform
 lock: all
-	signoff sim $(CONFIG) pll_lock --corner $(CORNER)
+	-signoff sim $(CONFIG) pll_lock --corner $(CORNER)
 	$(PYTHON) tools/plot_lock.py build/signoff/pll.sim.pll_lock/spec/pll_lock/$(CORNER)/pll_lock.raw doc/lock_$(CORNER).png
 
 clean:

@@ -62,7 +62,7 @@ xmn_a2 astack qdn vss vss sg13_lv_nmos w=2u l=0.13u
 
 * Part of the reset delay is RC, because an RC step into a gate threshold moves
 * less with process, supply and temperature than a chain of gates does.
-xrd both bothd vss rppd w=0.5u l=13u b=0                     ; about 7 kOhm, sets the reset pulse near 300 ps
+xrd both bothd vss rppd w=0.5u l=12u b=0                     ; about 6.5 kOhm, reset pulse 230 to 470 ps over corners
 xcd bothd vss cap_cmim w=3u l=3u                              ; 14 fF
 
 * reset while both are high or hold is asserted

@@ -190,9 +190,9 @@ xcore pctl vdd vco_ck clk_out vdd 0 vco_core
 vhold hold_low 0 0
 xw_vctrl vctrl 0 cparasitic c=10f
 xw_pctl pctl 0 cparasitic c=8f
-* DC level only: 1 TOhm is far above the filter impedance at 1 kHz
+* DC level only: 1 GOhm is far above the filter impedance at 1 kHz
 vlock lock 0 {vlock:.4f}
-rlock lock vctrl 1e12
+rlock lock vctrl 1e9
 iac 0 vctrl dc 0 ac 1
 
 * the follower alone, driven by a voltage

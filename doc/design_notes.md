@@ -30,6 +30,8 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 
 **V-to-I in triode above 0.6 V.** With a 2u/0.5u mirror diode, pctl sat at 0.49 V at tt and the V-to-I device left saturation. Fix: an 8u/0.5u diode.
 
+**Ring tail one threshold below vdd in sleep.** In the reset state the second cell's pending pull-down device is on with its drain held high, so with the footer off its tail sat at about 1.0 V (pll_off at tt). Pulling the tail low would draw current through the reset device. Fix: a minimum PMOS parks that tail at vdd while hold is high, and the first cell carries the same device with its gate at vdd so both cells see the same load.
+
 ## VCO control
 
 **The threshold-cancelling V-to-I has no headroom at 1.08 V.** The planned PMOS follower into an rppd-degenerated NMOS puts the NMOS source at about vctrl, and its drain feeds a PMOS diode at vdd - Vsg, about 0.55 V at -40 C. At the slow corner it therefore cannot follow vctrl to 0.85 V, and the follower itself clips at vdd near vctrl = 0.55 V. A plain NMOS branch added for the top of the range brought the NMOS threshold back, and the tuning curve moved by about 0.25 V over corners: f(0.85 V) was 88 MHz at slow (limit 115) and f(0.35 V) 84 MHz at fast (limit 80), from vco_tune on the first cut. Fix: see the forced-resistor V-to-I below.
@@ -56,8 +58,16 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 
 **Pump appeared to run the wrong way in the PFD testbench.** The first fb_ck edge after hold fell came before any ref_ck edge, so the PFD correctly saw fb_ck a whole period ahead. Fix in the testbench: hold is released just before a reference edge.
 
+**Stack nodes one threshold below vdd in sleep.** The operating point with en low showed the reset NAND's stack node and the master NAND's stack node at about 1.03 V at tt (pll_off, floating_nodes = 3 with the ring tail below). In sleep the device next to the output was on and the one next to vss off. Fix: hold and reset moved to the top of their stacks, so the conducting device holds the node at vss. The reset pulse moved to 323 to 491 ps, and the delay resistor was shortened from 13 um to 12 um, for 228 to 472 ps (scratch testbench of refbuf, PFD and pump, schematic).
+
+## Loop filter
+
+**Phase margin of 41 degrees at fast with the planned filter.** The forced-resistor VCO has Kvco of 183 to 286 MHz/V (loop_pm), not 160, and the pump current moves from 8.5 to 12 uA over corners, so Icp x Kvco spans a factor of 2.1 and the crossover moved to 2.4 MHz at fast, where the PFD delay costs 21 degrees. loop_pm gave 47.1 degrees at tt and 41.0 at fast with 22 kOhm, 24 pF and 1.2 pF. Fix: the filter was chosen with the loop model over the three corners' measured Icp, Kvco, delay and follower pole: 14 kOhm, 28 pF and 1.0 pF, for 54.3, 56.1 and 50.9 degrees (loop_pm, tt, slow, fast).
+
 ## Benches
 
 **Lost vectors after reset in vco_tune.** `vhalf` and the mid-range frequency were gone after `reset`, so later measures used stale values. Fix: recompute `vhalf` after each transient and carry the frequency in a `set` variable.
+
+**Operating point of the filter AC run failed at slow.** vctrl's DC level was set through 1 TOhm, which left the node defined only by switch leakage at -40 C, and ngspice fell back to a transient operating point. Fix: 1 GOhm, still far above the filter impedance at 1 kHz, and loop_pm now fails any deck whose operating point falls back. The ring in that run is held in reset, because a running ring has no DC operating point.
 
 **Measure window too short at slow.** At vctrl = 0.35 V and the slow corner the ring is slow enough that the 400 ns run held too few edges. Fix: a 600 ns first run.
