@@ -28,3 +28,11 @@ def test_a_deck_with_an_error_fails(tmp_path):
     with pytest.raises(MeasureError):
         spicerun.run_deck(str(tmp_path), "broken", "broken\nx1 a b nosuchcell\nv1 a 0 1\n"
                           ".control\nop\n.endc\n.end\n")
+
+
+def test_report_prints_figures_then_fails_on_error(capsys):
+    assert spicerun.report("bench", {"a_ns": 1.5}) == 0
+    assert capsys.readouterr().out == "a_ns = 1.5000\n"
+    assert spicerun.report("bench", {"a_ns": 1.5}, MeasureError("no edges")) == 1
+    captured = capsys.readouterr()
+    assert "a_ns = 1.5000" in captured.out and "bench: no edges" in captured.err

@@ -274,13 +274,8 @@ def main():
         results["fc_mhz"] = crossover / 1e6
         results["pm_deg"] = margin
     except MeasureError as error:
-        for name, value in results.items():
-            print(f"{name} = {value:.4f}")
-        print(f"loop_pm: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+        return spicerun.report("loop_pm", results, error)
+    return spicerun.report("loop_pm", results)
 
 
 if __name__ == "__main__":

@@ -75,11 +75,8 @@ def main():
         waves = pllmeas.read_raw(os.path.join(corner.folder, "pll_lock.raw"))
         results = figures(waves, corner.vdd)
     except MeasureError as error:
-        print(f"pll_lock: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+        return spicerun.report("pll_lock", {}, error)
+    return spicerun.report("pll_lock", results)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import glob
 import os
 import re
 import subprocess
+import sys
 
 from pllmeas import MeasureError, operating_point_fell_back
 
@@ -79,3 +80,13 @@ def read_values(log_text, names):
             raise MeasureError(f"the deck printed no {name}")
         values[name] = float(match.group(1))
     return values
+
+
+def report(name, results, error=None):
+    """Print the figures found so far, then the error if there is one; return the exit status."""
+    for figure, value in results.items():
+        print(f"{figure} = {value:.4f}")
+    if error is not None:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0
