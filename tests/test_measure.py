@@ -1,12 +1,12 @@
 import os
-import shutil
 import subprocess
 import sys
 
 import pytest
 
+from test_pllmeas import write_bias_step
+
 ROOT = os.path.join(os.path.dirname(__file__), "..")
-CASES = os.path.join(ROOT, "tests", "cases")
 TOOL = os.path.join(ROOT, "tools", "measure.py")
 
 
@@ -21,7 +21,7 @@ def run(args, run_dir, vdd="1.2"):
 
 
 def test_t90_of_a_known_step(tmp_path):
-    shutil.copy(os.path.join(CASES, "bias_step.dat"), tmp_path / "bias.dat")
+    write_bias_step(tmp_path / "bias.dat")
     code, figures, _ = run(["t90", "bias.dat", "--event", "v(en)", "--level", "half", "--nominal", "10e-6"], tmp_path)
     assert code == 0
     # en crosses 0.6 V at 195 ns on the 10 ns grid; the current settles as 1 - exp(-t/50 ns) from 200 ns
@@ -33,7 +33,7 @@ def test_t90_of_a_known_step(tmp_path):
 
 def test_t90_of_a_bias_that_never_started(tmp_path):
     # the same step scaled to a fifth: a core stuck at a fraction of its current
-    lines = open(os.path.join(CASES, "bias_step.dat")).read().splitlines()
+    lines = open(write_bias_step(tmp_path / "step.dat")).read().splitlines()
     scaled = [lines[0]]
     for line in lines[1:]:
         fields = line.split()
@@ -47,7 +47,7 @@ def test_t90_of_a_bias_that_never_started(tmp_path):
 
 
 def test_t90_with_hold_stuck_high(tmp_path):
-    lines = open(os.path.join(CASES, "bias_step.dat")).read().splitlines()
+    lines = open(write_bias_step(tmp_path / "step.dat")).read().splitlines()
     held = [lines[0]]
     for line in lines[1:]:
         fields = line.split()
@@ -65,7 +65,7 @@ def test_t90_missing_file_fails(tmp_path):
 
 
 def test_t90_unknown_vector_fails(tmp_path):
-    shutil.copy(os.path.join(CASES, "bias_step.dat"), tmp_path / "bias.dat")
+    write_bias_step(tmp_path / "bias.dat")
     code, figures, error = run(["t90", "bias.dat", "--event", "v(enable)", "--level", "half", "--nominal", "10e-6"], tmp_path)
     assert code != 0 and "t90_ns" not in figures
 

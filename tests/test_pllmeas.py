@@ -10,7 +10,20 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import pllmeas  # noqa: E402
 from pllmeas import MeasureError  # noqa: E402
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write_bias_step(path):
+    """A bias.dat as the bias decks write it: en rises at 200 ns, ib settles as 1 - exp(-t/50 ns) to 10 uA."""
+    time = np.linspace(0, 1.5e-6, 151)
+    en = np.where(time < 0.2e-6, 0.0, 1.2)
+    ib = np.where(time < 0.2e-6, 0.0, 10e-6 * (1 - np.exp(-(time - 0.2e-6) / 50e-9)))
+    ib[-1] = 10e-6
+    hold = np.where(time < 0.35e-6, 1.2, 0.0)
+    with open(path, "w") as handle:
+        handle.write(" time v(en) v(vdd) v(hold) ib\n")
+        for row in zip(time, en, np.full_like(time, 1.2), hold, ib):
+            handle.write(" " + " ".join("%.8e" % value for value in row) + "\n")
+    return str(path)
 
 
 def square(frequency, duty, stop, step=10e-12, delay=0.0, vdd=1.2, edge=50e-12):
@@ -209,8 +222,8 @@ def test_phase_margin_without_crossing_fails():
 
 # files
 
-def test_read_wrdata_case():
-    waves = pllmeas.read_wrdata(os.path.join(CASES, "bias_step.dat"))
+def test_read_wrdata_case(tmp_path):
+    waves = pllmeas.read_wrdata(write_bias_step(tmp_path / "bias.dat"))
     assert set(waves) == {"time", "v(en)", "v(vdd)", "v(hold)", "ib"}
     assert waves["ib"][-1] == pytest.approx(10e-6)
 
