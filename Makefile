@@ -4,14 +4,19 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: all tools test unit signoff lock pending clean
+.PHONY: all tools test unit signoff lock pending clean crossings ramps
 
-all: tools
+all: tools layout
 
 tools:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT has no ihp-sg13g2"; exit 1; }
+
+# VCO core drawing, rebuilt every time because the script takes a second
+.PHONY: layout
+layout:
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/vco_core.py build/layout/vco_core.gds
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -23,9 +28,14 @@ pending:
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-# pending is printed whatever the verdict, and the verdict is the exit status
+# every configuration in signoff/ runs whatever the others gave; pending is printed
+# whatever the verdict, and any failed run fails the target
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all unit
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do \
+	  echo "=== signoff run $$config"; signoff run $$config || status=1; \
+	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # whole loop at one corner, with a plot of vctrl and the windowed output frequency
@@ -37,3 +47,40 @@ lock: all
 
 clean:
 	rm -rf build
+
+# Every block's shortest bench and the whole loop at the two crossings of the ranges,
+# outside CI. Each bench runs to its end even where a row misses, since the record
+# keeps failures too; doc/crossings.md is written from the runs' tables.
+CROSSING_CORNERS := slow_bcs,fast_wcs
+CROSSING_BENCHES := bias_enable bias_startup ring_supply cp_buffer loop_pm pll_lock
+
+crossings: all
+	@mkdir -p build/crossings
+	@printf 'include = ["signoff/pll.toml", "signoff/corners/crossings.toml"]\n' > build/crossings/all.toml
+	-for bench in $(CROSSING_BENCHES); do \
+	  signoff sim build/crossings/all.toml $$bench --corner $(CROSSING_CORNERS) --out build/crossings/$$bench \
+	    > build/crossings/$$bench.log 2>&1; \
+	done
+	-signoff sim build/crossings/all.toml vco_tune --corner $(CROSSING_CORNERS) --out build/crossings/vco_tune \
+	  > build/crossings/vco_tune.log 2>&1
+	$(PYTHON) tools/record.py --title "Crossings of the ranges" --command "make crossings" \
+	  build/crossings doc/crossings.md $(CROSSING_BENCHES) vco_tune
+
+# whole macro from a supply ramp with en already high, outside CI
+RAMP_CORNERS := tt,slow
+
+ramps: all
+	@mkdir -p build/ramps
+	@printf 'include = "signoff/pll.toml"\n%s\n' \
+	  '[[bench]]' 'name = "pll_ramp_1us"' 'command = "python3 tools/pll_lock.py --ramp 1e-6"' \
+	  'cell = ["bias", "refbuf", "pfd", "cp", "lpf", "vco_ctrl", "vco_core", "div4"]' 'minutes = 60' \
+	  '[[bench]]' 'name = "pll_ramp_100us"' 'command = "python3 tools/pll_lock.py --ramp 100e-6"' \
+	  'cell = ["bias", "refbuf", "pfd", "cp", "lpf", "vco_ctrl", "vco_core", "div4"]' 'minutes = 120' \
+	  > build/ramps/ramps.toml
+	-for bench in pll_ramp_1us pll_ramp_100us; do \
+	  signoff sim build/ramps/ramps.toml $$bench --corner $(RAMP_CORNERS) --out build/ramps/$$bench \
+	    > build/ramps/$$bench.log 2>&1; \
+	done
+	$(PYTHON) tools/record.py --title "Whole macro from a supply ramp" --command "make ramps" \
+	  build/ramps doc/ramps.md pll_ramp_1us pll_ramp_100us
+

@@ -1,5 +1,8 @@
 bias_ramp: bias block with en high while the supply ramps in 1 us
 .include spice/bias.spice
+.include spice/cp.spice
+.include spice/lpf.spice
+.include spice/vco_ctrl.spice
 
 * The slow corner's supply tops out at exactly 1.08 V, so v(vdd) is taken at the
 * source. Behind the 1 ohm the block sits 30 uV lower and would never cross 1.08 V.
@@ -10,13 +13,28 @@ rsup vdd vdd_bias 1
 ren vdd_bias en 1k
 
 xbias en ib_cp ib_vco ib_buf hold vdd_bias 0 bias
+xw_hold hold 0 cparasitic c=40f
 
-* consumer diodes, ib_cp through the ammeter
-vsense vdd_bias load_cp 0
-xload_cp ib_cp ib_cp load_cp vdd_bias sg13_lv_pmos w=2u l=1u
-xload_buf ib_buf ib_buf vdd_bias vdd_bias sg13_lv_pmos w=2u l=1u
-xload_vco ib_vco ib_vco vdd_bias vdd_bias sg13_lv_pmos w=2u l=1u
-xload_hold hold 0 cparasitic c=40f
+* The pump and its buffer take ib_cp and ib_buf through their own input devices,
+* idle, with vctrl held near the lock point through the filter. ib_cp is measured
+* at the pump's pin.
+vsense ib_cp_pump ib_cp 0
+vlow low 0 0
+rup up low 1k
+rdn dn low 1k
+rupb upb vdd_bias 1k
+rdnb dnb vdd_bias 1k
+xcp up upb dn dnb ib_cp_pump ib_buf en vctrl vdd_bias 0 cp
+vset set_src 0 pwl(0 0 1u {0.46 * vdd})
+rset set_src vctrl 100k
+xlpf vctrl en vdd_bias 0 lpf
+
+* vco_ctrl takes ib_vco, released by hold, with the four ring control gates on pctl
+xctl vctrl ib_vco hold pctl vdd_bias 0 vco_ctrl
+xring1 0 pctl vdd_bias vdd_bias sg13_lv_pmos w=4.5u l=0.5u
+xring2 0 pctl vdd_bias vdd_bias sg13_lv_pmos w=4.5u l=0.5u
+xring3 0 pctl vdd_bias vdd_bias sg13_lv_pmos w=4.5u l=0.5u
+xring4 0 pctl vdd_bias vdd_bias sg13_lv_pmos w=4.5u l=0.5u
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-* cp_buffer: loop gain of the pump's dummy-node buffer, and the pump current
+* cp_buffer: loop gain of the pump's dummy-node buffer over vctrl, and how well it tracks
 .include spice/cp.spice
 .include spice/bias.spice
 .include spice/lpf.spice
@@ -17,7 +17,7 @@ rdnb dnb high 1k
 
 * buffer with its loop broken between the output and the inverting input
 * The pump is idle (up and dn low), so both sources stay on the dummy node as in lock.
-xbias en ib_cp ib_vco ib_buf hold vdd 0 bias
+xbias en ib_cp ib_vco ib_buf hold_bias vdd 0 bias
 xmp_vco ib_vco ib_vco vdd vdd sg13_lv_pmos w=2u l=1u
 xpump up upb dn dnb ib_cp en vctrl dummy vdd 0 cp_pump
 xbuf vctrl feedback dummy ib_buf en vdd 0 cp_ota
@@ -25,43 +25,39 @@ lbreak dummy feedback 1e6
 cbreak feedback drive 1e3
 vdrive drive 0 dc 0 ac 1
 
-* vctrl held at 0.6 V through the loop filter
-vhold hold 0 0.6
-rhold hold vctrl 1meg
+* vctrl held through the loop filter, level stepped by the control block
+vset set 0 0.6
+rset set vctrl 1meg
 xlpf vctrl en vdd 0 lpf
 xwire vctrl 0 cparasitic c=20f
 
-* whole pump with up, then dn, held on into vctrl = 0.6 V
-xbias_up en ib_cp_up ib_vco_up ib_buf_up hold_up vdd 0 bias
-xmp_vco_up ib_vco_up ib_vco_up vdd vdd sg13_lv_pmos w=2u l=1u
-xcp_up high low low high ib_cp_up ib_buf_up en vctrl_up vdd 0 cp
-vmeas_up vctrl_up hold 0
-xbias_dn en ib_cp_dn ib_vco_dn ib_buf_dn hold_dn vdd 0 bias
-xmp_vco_dn ib_vco_dn ib_vco_dn vdd vdd sg13_lv_pmos w=2u l=1u
-xcp_dn low high high low ib_cp_dn ib_buf_dn en vctrl_dn vdd 0 cp
-vmeas_dn vctrl_dn hold 0
+* Tracking: a closed buffer with its own pump and bias, the pump idle as in lock,
+* vctrl swept from 0 to vdd as the fraction frac of the supply
+vfrac frac 0 0
+btrack track 0 v = v(frac) * {vdd}
+xbias_t en ib_cp_t ib_vco_t ib_buf_t hold_t vdd 0 bias
+xmp_vco_t ib_vco_t ib_vco_t vdd vdd sg13_lv_pmos w=2u l=1u
+xcp_t low high low high ib_cp_t ib_buf_t en track vdd 0 cp
 
 .control
 set num_threads=1
-save v(dummy) v(feedback) v(vctrl) i(vmeas_up) i(vmeas_dn)
+set wr_singlescale
+set wr_vecnames
 
-* pump current
-op
-let icp_up = i(vmeas_up)*1e6
-let icp_dn = -i(vmeas_dn)*1e6
-echo "icp_up_ua = $&icp_up"
-echo "icp_dn_ua = $&icp_dn"
+* loop gain at each vctrl, one file a level for tools/loopgain.py
+foreach level 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85
+  alter vset dc = $level
+  ac dec 50 1e3 10e9
+  let loop = -v(dummy)/v(feedback)
+  let lr = real(loop)
+  let li = imag(loop)
+  wrdata cp_buffer_loop_{$level}.dat lr li
+end
 
-* loop gain
-ac dec 50 1e3 10e9
-let loop = -v(dummy)/v(feedback)
-let mag = db(loop)
-let ph = 180/pi*cph(loop)
-meas ac ugf when mag=0 fall=1
-meas ac phase find ph at=ugf
-let pm = 180 + phase
-let ugf_mhz = ugf/1e6
-echo "pm_deg = $&pm"
-echo "ugf_mhz = $&ugf_mhz"
+* dummy node against vctrl over the supply
+dc vfrac 0 1 0.005
+let vctrl = v(track)
+let error_idle = v(xcp_t.dummy) - v(track)
+wrdata cp_buffer_track.dat vctrl error_idle
 .endc
 .end

@@ -18,6 +18,28 @@ ren en_src en 1k
 xpll ref_in en clk_out vdd vddd 0 pll
 xload clk_out 0 cparasitic c=100f
 
+* Second copy of the top level, one supply ammeter a block, for the share table.
+* Its sum is held against the whole macro's current above.
+vb_bias vsup b_bias 0
+vb_refbuf vsup b_refbuf 0
+vb_pfd vsup b_pfd 0
+vb_cp vsup b_cp 0
+vb_lpf vsup b_lpf 0
+vb_ctrl vsup b_ctrl 0
+vb_core vsup b_core 0
+vb_div4 vsup b_div4 0
+rref2 ref_src c_ref_in 50
+ren2 en_src c_en 1k
+xc_bias c_en c_ib_cp c_ib_vco c_ib_buf c_hold b_bias 0 bias
+xc_refbuf c_ref_in c_en c_ref_ck b_refbuf 0 refbuf
+xc_pfd c_ref_ck c_fb_ck c_hold c_up c_upb c_dn c_dnb b_pfd 0 pfd
+xc_cp c_up c_upb c_dn c_dnb c_ib_cp c_ib_buf c_en c_vctrl b_cp 0 cp
+xc_lpf c_vctrl c_en b_lpf 0 lpf
+xc_ctrl c_vctrl c_ib_vco c_hold c_pctl b_ctrl 0 vco_ctrl
+xc_core c_pctl c_hold c_vco_ck c_clk_out b_core 0 vco_core
+xc_div4 c_vco_ck c_hold c_fb_ck b_div4 0 div4
+xc_load c_clk_out 0 cparasitic c=100f
+
 .control
 set num_threads=1
 op
@@ -28,5 +50,15 @@ meas tran iddd_a avg i(viddd) from=85.333n to=460.333n
 let idd_off_na = (idd_a + iddd_a) * 1e9
 let iddd_off_na = iddd_a * 1e9
 print idd_off_na iddd_off_na
+
+* share of each block
+let blocks_na = 0
+foreach block bias refbuf pfd cp lpf ctrl core div4
+  meas tran i_$block avg i(vb_$block) from=85.333n to=460.333n
+  let share_na = i_$block * 1e9
+  let blocks_na = blocks_na + share_na
+  echo off_{$block}_na = $&share_na
+end
+print blocks_na
 .endc
 .end

@@ -5,21 +5,26 @@ VCO tuning point with the loop filter holding vctrl
 .include spice/div4.spice
 .include spice/bias.spice
 
+* The run at 0.85 V goes on to step vctrl to vdd in four steps (the vco_top row)
 .param vctrl=0.6
 .param point=0
-.param shift={point == 0 ? 0 : (point == 1 ? 0.85 : vdd) - vctrl}
+.param sweep={abs(vctrl - 0.85) < 0.001 ? 1 : 0}
+.param shift={point == 0 ? 0 : point * (vdd - 0.85) / 4}
+.param level={vctrl + shift}
+vflag flag 0 {sweep}
+rflag flag 0 1meg
 
 * supply and enable
 vdd vdd 0 {vdd}
 ven ensrc 0 {vdd}
 ren ensrc en 1k
 
-* control voltage through the filter
-vset setsrc 0 {vctrl}
-vshift shiftsrc setsrc {shift}
-rset shiftsrc vctrl 100k
+* control voltage through the filter, both filter nodes start at the level
+vset basesrc 0 {vctrl}
+vshift setsrc basesrc {shift}
+rset setsrc vctrl 100k
 xlpf vctrl en vdd 0 lpf
-.ic v(vctrl)={vctrl + shift} v(xlpf.nz)={vctrl + shift}
+.ic v(vctrl)={level} v(xlpf.nz)={level}
 
 * floor current from the bias block, its other outputs into diode loads
 xbias en ib_cp ib_vco ib_buf hold_bias vdd 0 bias
@@ -38,10 +43,11 @@ xcfb fb_ck 0 cparasitic c=10f
 
 .control
 set num_threads=1
-save v(vco_ck) v(clk_out) v(vdd) i(vdd)
+save v(vco_ck) v(clk_out) v(vdd) i(vdd) v(flag)
 
-* operating point at vctrl
+* vctrl itself, with duty and supply current
 tran 50p 600n
+let swept = v(flag)[0]
 let vhalf = mean(v(vdd)) / 2
 meas tran tper trig v(vco_ck) val=$&vhalf td=120n rise=1 targ v(vco_ck) val=$&vhalf td=120n rise=9
 let f_mhz = 8 / tper / 1e6
@@ -60,24 +66,29 @@ echo "f_mhz = $&f_mhz"
 echo "duty_pct = $&duty_pct"
 echo "idd_ua = $&idd_ua"
 
-* 0.85 V
-alterparam point=1
-reset
-tran 100p 300n
-let vhalf = mean(v(vdd)) / 2
-meas tran tmid trig v(vco_ck) val=$&vhalf td=120n rise=1 targ v(vco_ck) val=$&vhalf td=120n rise=9
-let f_mid_mhz = 8 / tmid / 1e6
-set f_mid = "$&f_mid_mhz"
-
-* vctrl at vdd, the measure fails if the ring stops
-alterparam point=2
-reset
-tran 100p 300n
-let vhalf = mean(v(vdd)) / 2
-meas tran ttop trig v(vco_ck) val=$&vhalf td=120n rise=1 targ v(vco_ck) val=$&vhalf td=120n rise=9
-let f_top_mhz = 8 / ttop / 1e6
-let top_rise_mhz = f_top_mhz - $f_mid
-echo "f_top_mhz = $&f_top_mhz"
-echo "top_rise_mhz = $&top_rise_mhz"
+* Four more points from 0.85 V to vdd; the figure is the smallest rise between
+* neighbours, so a dip anywhere in the top of the range shows as a negative step.
+* Each point is its own run, and a stopped ring fails its measure.
+if swept gt 0.5
+  set min_step = "1e6"
+  set f_last = "$&f_mhz"
+  foreach k 1 2 3 4
+    alterparam point=$k
+    reset
+    tran 100p 250n
+    let vhalf = mean(v(vdd)) / 2
+    meas tran tstep trig v(vco_ck) val=$&vhalf td=120n rise=1 targ v(vco_ck) val=$&vhalf td=120n rise=9
+    let f_now = 8 / tstep / 1e6
+    echo "f_step$k = $&f_now"
+    let rise = f_now - $f_last
+    let lower = rise lt $min_step
+    if lower
+      set min_step = "$&rise"
+    end
+    set f_last = "$&f_now"
+  end
+  echo "f_top_mhz = $f_last"
+  echo "min_step_mhz = $min_step"
+end
 .endc
 .end

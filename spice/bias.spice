@@ -4,7 +4,7 @@
 * enable buffer
 xmp_enb enb en vdd vdd sg13_lv_pmos w=0.6u l=0.2u               ; 0.2u halves PMOS leakage at 85 C
 xmn_enb enb en vss vss sg13_lv_nmos w=0.3u l=0.13u              ; minimum
-xmp_enbuf enbuf enb vdd vdd sg13_lv_pmos w=1u l=0.2u            ; drives eleven gates
+xmp_enbuf enbuf enb vdd vdd sg13_lv_pmos w=1u l=0.2u            ; drives fourteen gates
 xmn_enbuf enbuf enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * PMOS mirror with low-voltage cascodes
@@ -61,19 +61,35 @@ xmp_weak2 sense bias_ok vdd vdd sg13_lv_pmos w=0.15u l=10u      ; doubles the pu
 xmp_ok bias_ok sense vdd vdd sg13_lv_pmos w=0.6u l=0.2u         ; minimum
 xmn_ok bias_ok sense vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* Supply lockout. It takes no current from the core, so a core that runs short of
-* headroom on a slow ramp cannot release hold early.
-xmp_lsw stack_top enb vdd vdd sg13_lv_pmos w=0.3u l=0.2u        ; minimum switch
-xr_stack stack_top stack vss rhigh w=0.5u l=180u                ; 0.5 MOhm
-xmn_stack stack stack vss vss sg13_lv_nmos w=1u l=2u            ; first threshold of the trip point
-xmp_det supply_ok stack vdd vdd sg13_lv_pmos w=0.6u l=2u        ; second threshold, trips near 0.92 V at typical
-xr_load supply_ok load_mid vss rhigh w=0.5u l=150u              ; 0.4 MOhm
-xr_hys load_mid load_bottom vss rhigh w=0.5u l=75u              ; shorted until supply_ok, about 50 mV of hysteresis
-xmn_hys load_mid supply_low load_bottom vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum switch
-xmn_lsw load_bottom enbuf vss vss sg13_lv_nmos w=0.3u l=0.13u   ; minimum switch
-xmp_lcap vdd supply_ok vdd vdd sg13_lv_pmos w=3u l=3u           ; slows the snap, the rhigh model stalls ngspice without it
-xmp_low supply_low supply_ok vdd vdd sg13_lv_pmos w=0.6u l=0.2u ; minimum
-xmn_low supply_low supply_ok vss vss sg13_lv_nmos w=0.3u l=0.13u
+* Supply lockout. A p diode, an rhigh chain and an n diode carry one current, and
+* xmp_lcmp, whose gate sits 0.35 of the chain below the p diode, is held against a
+* copy of that current. Its units carry 20 times the density of the p diode's at the
+* trip, so there 0.35 of the chain voltage is nUT ln 20, and vdd = Vsg + Vgs + 2.9 nUT ln 20.
+* The diodes fall with temperature and the chain term rises. The absolute resistance
+* only sets the current, which moves the diodes by nUT ln(R). It takes nothing from
+* the core, so it works before start fires.
+xmp_lref lk_p1 lk_p1 vdd vdd sg13_lv_pmos w=21u l=0.35u ng=60   ; 60 units, weak inversion at the trip, short for speed
+xr_la lk_p1 lk_tap vss rhigh w=0.5u l=126u                      ; 0.35 of the chain
+xr_lb lk_tap lk_hys vss rhigh w=0.5u l=170u                     ; 1 MOhm in all, about 0.35 uA at the trip
+xr_lh lk_hys lk_bottom vss rhigh w=0.5u l=64u                   ; shorted once ok, the tap moves to 0.43, about 30 mV of hysteresis
+xmn_lhsw lk_hys supply_ok lk_bottom vss sg13_lv_nmos w=0.3u l=0.13u ; minimum switch
+xmn_lsw lk_bottom enbuf lk_n1 vss sg13_lv_nmos w=0.15u l=4u     ; long L, vdd across it in sleep
+xmn_lref lk_n1 lk_n1 vss vss sg13_lv_nmos w=3u l=2u ng=3        ; 3 units, stays saturated at the fast corner
+xmp_lcmp supply_det lk_tap vdd vdd sg13_lv_pmos w=2.1u l=0.35u ng=6 ; 6 units against 60, at twice the current
+xmn_lload supply_det lk_n1 vss vss sg13_lv_nmos w=6u l=2u ng=6  ; twice the chain current
+xmn_lcap vss supply_det vss vss sg13_lv_nmos w=2u l=2u       ; 40 fF slows the snap, ngspice stalls on it without
+xmp_low supply_low supply_det vdd vdd sg13_lv_pmos w=0.6u l=0.2u ; minimum
+xmn_low supply_low supply_det vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmp_sok supply_ok supply_low vdd vdd sg13_lv_pmos w=0.6u l=0.2u
+xmn_sok supply_ok supply_low vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* The chain's nodes start from the rails when en rises, and xmp_lcmp can lead the
+* load for a few tens of ns. blank holds supply_det low through that time, so an en
+* that rises with vdd inside the hysteresis band cannot latch the ok state.
+xmp_bl blank enbuf vdd vdd sg13_lv_pmos w=0.6u l=0.13u          ; resets at once
+xmn_bl blank enbuf vss vss sg13_lv_nmos w=0.15u l=8u            ; weak, about 50 ns with the cap at slow
+xmp_blcap vdd blank vdd vdd sg13_lv_pmos w=4u l=4u              ; no voltage across it in sleep
+xmn_ldet supply_det blank vss vss sg13_lv_nmos w=0.3u l=0.13u   ; parks supply_det, not ok
 
 * start = en and supply_ok and not bias_ok
 xmp_st1 start_p1 bias_ok vdd vdd sg13_lv_pmos w=0.9u l=0.2u     ; three in series
@@ -105,5 +121,6 @@ xmn_ngoff ngate enb vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmn_cascoff cascode enb vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmn_nmoff nmirror enb vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmn_ncoff ncascode enb vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmn_stackoff stack enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmp_lp1off lk_p1 enbuf vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmn_ln1off lk_n1 enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends bias

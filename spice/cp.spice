@@ -18,9 +18,17 @@ xmn_toff nt enb vss vss sg13_lv_nmos w=0.3u l=0.13u         ; minimum, parks the
 xmn_tail tail nt vss vss sg13_lv_nmos w=8u l=1u ng=4        ; 20 uA, sources or sinks the whole pump current
 xmn_inp mir inp tail vss sg13_lv_nmos w=16u l=1u           ; weak inversion keeps the input range low
 xmn_inn out inn tail vss sg13_lv_nmos w=16u l=1u
-xmp_mir mir mir vdd vdd sg13_lv_pmos w=16u l=1u             ; wide for low Vsg, keeps the pair saturated near the top
-xmp_out out mir vdd vdd sg13_lv_pmos w=16u l=1u
-xmp_miroff mir en vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; minimum, parks the mirror at vdd
+xmp_mir mir mirg vdd vdd sg13_lv_pmos w=16u l=1u            ; wide for low Vsg, keeps the pair saturated near the top
+xmp_out out mirg vdd vdd sg13_lv_pmos w=16u l=1u
+
+* The mirror's diode connection opens while disabled, so its gate line parks at
+* vdd and the pair's drain at vss. A diode parked at vdd would leave the wide
+* pair with vdd across it and its other terminals near vss, and a long lv NMOS
+* leaks about 15 nA a square there at fast, 85 C.
+xmn_mirsw mir en mirg vss sg13_lv_nmos w=4u l=0.13u          ; gate line only, wide so its pole stays far above the UGF
+xmp_mirsw mir enb mirg vdd sg13_lv_pmos w=4u l=0.13u
+xmp_miroff mirg en vdd vdd sg13_lv_pmos w=0.3u l=0.13u      ; minimum, parks the gate line at vdd
+xmn_mirpark mir enb vss vss sg13_lv_nmos w=0.3u l=0.13u     ; minimum, parks the pair's drain at vss
 
 * compensation
 xccomp out vss cap_cmim w=18u l=18u                         ; 0.5 pF, dominant pole at the output

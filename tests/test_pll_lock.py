@@ -60,5 +60,25 @@ def test_missing_enable_fails():
 def test_outside_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert pll_lock.main() == 1
+    assert pll_lock.main([]) == 1
     assert "not run by signoff" in capsys.readouterr().err
+
+
+def test_ramp_counts_from_the_supply_reaching_1v08():
+    edges = settling_edges(3.1e-6, 8.1e-6)
+    waves = waves_of(edges, 0.5, 1e-4)
+    settled = pll_lock.figures(waves, 1.2, ramp=0.0)
+    ramped = pll_lock.figures(waves, 1.2, ramp=1e-6)
+    assert ramped["lock_time_us"] == pytest.approx(settled["lock_time_us"] - 0.8, abs=0.02)
+
+
+def test_ramp_at_low_supply_counts_from_its_top():
+    waves = waves_of(settling_edges(3.1e-6, 8.1e-6), 0.5, 1e-4)
+    at_top = pll_lock.figures(waves, 1.08, ramp=2e-6)
+    at_tt = pll_lock.figures(waves, 1.2, ramp=2e-6)
+    assert at_top["lock_time_us"] == pytest.approx(at_tt["lock_time_us"] - 0.2, abs=0.02)
+
+
+def test_negative_ramp_fails(capsys):
+    assert pll_lock.main(["--ramp=-1e-6"]) == 1
+    assert "negative" in capsys.readouterr().err

@@ -36,3 +36,42 @@ def test_report_prints_figures_then_fails_on_error(capsys):
     assert spicerun.report("bench", {"a_ns": 1.5}, MeasureError("no edges")) == 1
     captured = capsys.readouterr()
     assert "a_ns = 1.5000" in captured.out and "bench: no edges" in captured.err
+
+
+class FakeCorner:
+    name = "tt"
+    header = "/run/header.spice"
+    netlist = "/run/cells.spice"
+    options = "method=gear"
+
+    def __init__(self, folder=""):
+        self.folder = folder
+
+
+def test_parameter_include_has_the_corner_and_every_parameter():
+    text = spicerun.parameter_include(FakeCorner(), {"vlock": 0.5486, "tstop": 2.17e-7})
+    lines = text.splitlines()
+    assert ".include /run/header.spice" in lines and ".include /run/cells.spice" in lines
+    assert ".param vlock=0.5486" in lines and ".param tstop=2.17e-07" in lines
+
+
+def test_parameter_include_refuses_a_garbled_name():
+    with pytest.raises(MeasureError):
+        spicerun.parameter_include(FakeCorner(), {"v lock": 0.5})
+
+
+def test_a_missing_bench_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        spicerun.run_bench(FakeCorner(str(tmp_path)), "no_such_bench", {})
+
+
+def test_more_netlists_follow_the_cells():
+    lines = spicerun.parameter_include(FakeCorner(), {}, ["spice/pll.spice"]).splitlines()
+    top = ".include " + os.path.join(spicerun.ROOT, "spice", "pll.spice")
+    assert lines.index(top) > lines.index(".include /run/cells.spice")
+
+
+def test_every_loop_pm_deck_reads_its_include():
+    for bench in ("loop_pm_tune", "loop_pm_pump", "loop_pm_delay", "loop_pm_ac", "pll_lock"):
+        with open(os.path.join(spicerun.ROOT, "benches", bench + ".sp")) as handle:
+            assert f".include {bench}.inc" in handle.read()

@@ -8,10 +8,10 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pllmeas  # noqa: E402
+from pllmeas import np  # noqa: E402
 from pllmeas import MeasureError  # noqa: E402
 
-ICP_LOW = 0.85
-ICP_HIGH = 1.2
+ICP_BAND = (0.85, 1.2)
 
 
 def run_dir():
@@ -51,15 +51,45 @@ def t90(args):
         print(f"vdd_release_v = {float(pllmeas.np.interp(release, time, rail)):.4f}")
 
     # a bias that never started or sits outside its planned range has no settling time
-    valid = released and ICP_LOW <= final_ratio <= ICP_HIGH
+    low, high = args.band
+    valid = released and low <= final_ratio <= high
     settle = pllmeas.settle_time(time, current, t_event) if valid else time[-1] - t_event
     print(f"final_ua = {current[-1] * 1e6:.4f}")
     print(f"final_ratio = {final_ratio:.4f}")
     print(f"bias_ok_end = {int(released)}")
     print(f"t90_ns = {settle * 1e9:.3f}")
+    if args.settle is not None:
+        print(f"settle_ns = {settle_in_band(time, current, t_event, args.settle / 100) * 1e9:.3f}")
     if not valid:
         print("bias did not start: hold high at the end or final current outside "
-              f"{ICP_LOW} to {ICP_HIGH} of {args.nominal * 1e6:g} uA", file=sys.stderr)
+              f"{low} to {high} of {args.nominal * 1e6:g} uA", file=sys.stderr)
+
+
+def settle_in_band(time, current, t_event, tolerance):
+    """Time from the event until the current last enters tolerance x final around its final value; 0 if it never left."""
+    final = current[-1]
+    if final <= 0:
+        raise MeasureError("final current is not positive")
+    outside = np.nonzero((np.abs(current - final) > tolerance * final) & (time >= t_event))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(current) - 1:
+        raise MeasureError("current ends outside its own band")
+    level = final + np.sign(current[last] - final) * tolerance * final
+    t_cross = time[last] + (level - current[last]) / (current[last + 1] - current[last]) * (time[last + 1] - time[last])
+    return max(0.0, t_cross - t_event)
+
+
+def band(text):
+    """A current band 'LOW,HIGH' as shares of nominal."""
+    try:
+        low, high = (float(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"band {text!r} is not LOW,HIGH")
+    if not 0 < low < 1 < high:
+        raise argparse.ArgumentTypeError(f"band {text!r} does not hold 1 strictly inside")
+    return low, high
 
 
 def offstate(args):
@@ -116,6 +146,10 @@ def main(argv=None):
     settle.add_argument("--event", required=True, help="vector whose rising crossing starts the clock")
     settle.add_argument("--level", required=True, help="crossing level in volts, or 'half' for vdd/2")
     settle.add_argument("--nominal", required=True, type=float, help="design value of ib in amperes")
+    settle.add_argument("--band", type=band, default=ICP_BAND,
+                        help="final current as shares of nominal that count as started, LOW,HIGH (default 0.85,1.2)")
+    settle.add_argument("--settle", type=float, metavar="PCT",
+                        help="also print settle_ns, the time until ib stays within PCT percent of its final value")
     settle.set_defaults(handler=t90)
 
     off = commands.add_parser("offstate", help="nodes away from the rails with en low")

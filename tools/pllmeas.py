@@ -13,8 +13,8 @@ class MeasureError(Exception):
 
 # waveform files
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path):
+    """A wrdata file with vector names, whatever its first column is."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     with open(path) as handle:
@@ -30,12 +30,18 @@ def read_wrdata(path):
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
-    if not header or header[0] not in ("time", "frequency"):
-        raise MeasureError(f"{path}: first column is neither time nor frequency")
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two samples")
     data = np.array(rows)
     return {name: data[:, column] for column, name in enumerate(header)}
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    table = read_table(path)
+    if next(iter(table)) not in ("time", "frequency"):
+        raise MeasureError(f"{path}: first column is neither time nor frequency")
+    return table
 
 
 def read_raw(path):

@@ -30,10 +30,6 @@ class Corner:
         self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
         self.options = os.environ.get("PLL_SPICE_OPTIONS", "method=gear reltol=1e-4")
 
-    def preamble(self, title):
-        return (f"{title}\n.include {self.header}\n.include {self.netlist}\n"
-                f".include {os.path.join(ROOT, 'spice', 'pll.spice')}\n.options {self.options}\n")
-
 
 def write_spiceinit(folder):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -69,6 +65,36 @@ def run_deck(folder, name, text, timeout_s=3600):
     if operating_point_fell_back(log_text):
         raise MeasureError(f"{name}: the operating point fell back to a transient one (see {log_path})")
     return log_text
+
+
+def parameter_include(corner, params, includes=()):
+    """Text of the include that a bench deck reads: corner, cells, more netlists and .param lines."""
+    lines = [f"* {corner.name} corner, cells and parameters",
+             f".include {corner.header}", f".include {corner.netlist}", f".options {corner.options}"]
+    lines += [f".include {os.path.join(ROOT, path)}" for path in includes]
+    for name, value in params.items():
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            raise MeasureError(f"not a parameter name: {name!r}")
+        lines.append(f".param {name}={value:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def run_bench(corner, bench, params, name=None, timeout_s=3600, includes=()):
+    """Run benches/BENCH.sp in the corner's folder with its parameters; return the log.
+
+    The deck reads BENCH.inc from its own folder, so both are written there: the copy
+    keeps the deck as it is in benches/, and NAME (default BENCH) names its log.
+    """
+    source = os.path.join(ROOT, "benches", bench + ".sp")
+    if not os.path.isfile(source):
+        raise MeasureError(f"{source}: no such file")
+    with open(source) as handle:
+        text = handle.read()
+    if f".include {bench}.inc" not in text:
+        raise MeasureError(f"{source} does not include {bench}.inc")
+    with open(os.path.join(corner.folder, bench + ".inc"), "w") as handle:
+        handle.write(parameter_include(corner, params, includes))
+    return run_deck(corner.folder, name or bench, text, timeout_s)
 
 
 def read_values(log_text, names):

@@ -32,6 +32,22 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 
 **Ring tail one threshold below vdd in sleep.** In the reset state the second cell's pending pull-down device is on with its drain held high, so with the footer off its tail sat at about 1.0 V (pll_off at tt). Pulling the tail low would draw current through the reset device. Fix: a minimum PMOS parks that tail at vdd while hold is high, and the first cell carries the same device with its gate at vdd so both cells see the same load.
 
+**clk_out idled high while disabled.** The three-stage driver inverted div2's cleared output, so the chip's logic saw a rising edge at every disable and none at wake. Fix: a four-stage driver (taper of about 2.2), so clk_out follows div2 and idles low. Its last PMOS is now off in sleep with the whole supply across it, and the core's disabled current rose from 73 to 86 nA at fast (pll_off, schematic).
+
+## VCO core layout
+
+**Ring nodes loaded by one shared channel.** The first drawing gave every terminal its own vertical wire into a single Metal3 channel of 31 rows across the block. Each ring node carried about 43 fF of wiring and the extracted core ran at 34 MHz where the schematic ran at 96 MHz. Sharing rows between nets in separate x ranges (17 rows), moving the buffer inputs between the cells and the caps over them brought it to 21 to 23 fF, still 0.61 times the schematic's frequency (vco_tune at tt with the extracted core: 27.9 MHz at 0.35 V and 98.6 MHz at 0.85 V). Fix: see the next notes.
+
+**Ring channel shared with the control nets.** A first two-tier drawing still carried pctl, top, the buffer mid nodes, hold, holdb and tail through the ring channel, which kept it tall and the tracks long (about 20 fF a ring node). Fix: those nets run on tracks behind the device rows on the rail side, each buffer's mid node drops straight down on Metal4, and the ring channel holds only the four ring nets. With the cross-coupling strapped locally in each cell the ring nodes carry 11.3 to 12.4 fF (signoff/vco_core.toml, extracted). The MIM caps were cut from 4.1 to 3.1 um square (25 to 15 fF) so that the extracted core keeps the schematic's tuning curve: 46.4 and 162.1 MHz at 0.35 and 0.85 V at tt (vco_tune, extracted core), against 45.6 and 162.7 before.
+
+**Unequal ring nodes.** An A-B-A-B order of the cross-coupled PMOS left ring1p with three drain connections and ring1n with five, and a buffer's mid-node drop 0.5 um from the next buffer's ring gate added about 1 fF to one net. Fix: B-A-B-A in both cells and a 0.6 um gap between buffers; the four nodes now lie within 1.1 fF.
+
+**Coupling between ring tracks.** Neighbouring ring tracks coupled 4 to 6 fF, worst where they switch in antiphase. Fix: empty rows between ring rows, and never a cell's two outputs on neighbouring rows.
+
+**Minimum-area and spacing faults.** Square 0.29 um via pads failed M1.d, M2.d and M3.d, so pads are 0.24 x 0.62 um. Metal4 cap connections collided with the NMOS side's Metal4 (V3.a, V3.b), so the caps reach the channel in Metal5. A via on the end of a Metal5 jog broke M5.c1 (jog extended 0.15 um), and a 0.50 um row pitch broke M4.b at wire ends (0.52 um pitch). Moving the caps closer broke MIM.e and TM1.b until the top-plate stub stayed at the cap centre and only the via moved.
+
+**LVS lost a cap's bottom plate.** A via nudged off the plate left vss one cap_cmim short. Fix: the via stays on the plate.
+
 ## VCO control
 
 **The threshold-cancelling V-to-I has no headroom at 1.08 V.** The planned PMOS follower into an rppd-degenerated NMOS puts the NMOS source at about vctrl, and its drain feeds a PMOS diode at vdd - Vsg, about 0.55 V at -40 C. At the slow corner it therefore cannot follow vctrl to 0.85 V, and the follower itself clips at vdd near vctrl = 0.55 V. A plain NMOS branch added for the top of the range brought the NMOS threshold back, and the tuning curve moved by about 0.25 V over corners: f(0.85 V) was 88 MHz at slow (limit 115) and f(0.35 V) 84 MHz at fast (limit 80), from vco_tune on the first cut. Fix: see the forced-resistor V-to-I below.
@@ -71,3 +87,5 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 **Operating point of the filter AC run failed at slow.** vctrl's DC level was set through 1 TOhm, which left the node defined only by switch leakage at -40 C, and ngspice fell back to a transient operating point. Fix: 1 GOhm, still far above the filter impedance at 1 kHz, and loop_pm now fails any deck whose operating point falls back. The ring in that run is held in reset, because a running ring has no DC operating point.
 
 **Measure window too short at slow.** At vctrl = 0.35 V and the slow corner the ring is slow enough that the 400 ns run held too few edges. Fix: a 600 ns first run.
+
+**A comparison in a let line wrote a file.** In the vco_tune sweep, `let lower = rise < $min_step` was read as a redirect from a file named 1e6, and the smallest step stayed at its start value. Fix: `lt` and `gt` in every comparison.
