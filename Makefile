@@ -71,7 +71,7 @@ RAMP_CORNERS := tt,slow
 
 ramps: all
 	@mkdir -p build/ramps
-	@printf 'include = "signoff/pll.toml"\n%s\n' \
+	@printf '%s\n' 'include = "signoff/pll.toml"' \
 	  '[[bench]]' 'name = "pll_ramp_1us"' 'command = "python3 tools/pll_lock.py --ramp 1e-6"' \
 	  'cell = ["bias", "refbuf", "pfd", "cp", "lpf", "vco_ctrl", "vco_core", "div4"]' 'minutes = 60' \
 	  '[[bench]]' 'name = "pll_ramp_100us"' 'command = "python3 tools/pll_lock.py --ramp 100e-6"' \

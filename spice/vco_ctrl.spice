@@ -67,6 +67,6 @@ xmp_hf pfloor holdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xmp_hs pshift holdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * The pull-down's foot sits between two off devices in sleep and drifts a tenth of
-* a volt off vss when cold. Parking it at vdd leaves nothing across xmn_no.
-xmp_hnf no_foot holdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* a volt off vss when cold, so it is parked at vss.
+xmn_hnf no_foot hold vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends vco_ctrl

@@ -60,6 +60,8 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 
 **Offset of the forced node.** With degeneration, the resistor node sat 50 to 80 mV above vctrl because of the 0.5 um mirrors. Fix: mirrors at L = 1 um, offset now under 30 mV.
 
+**Floating foot in vco_ctrl at slow.** The pull-down mirror's new foot switch left its source node between two off devices in sleep, and at -40 C it settled at 0.103 V (pll_off at slow, floating_nodes = 2). A PMOS park to vdd fixed the node but made ring_supply stop at slow_bcs with "timestep too small" at 469 ns, every time, while the same bench ran without it. Fix: an NMOS park to vss on hold. It adds about 8 nA at fast (353 nA for the analog blocks, pll_off).
+
 ## Charge pump
 
 **Down current 20% high.** A 1:2 NMOS mirror copied the reference with the diode at about 0.4 V and the sink at about 0.6 V, and DIBL in weak inversion plus a narrow-width ratio error put the down current 20% above the up current. Fix: L = 8u, identical fingers (ng=2), and a reference copy of 4.6 uA trimmed for the diode's lower Vds.
