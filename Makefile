@@ -63,8 +63,10 @@ crossings: all
 	done
 	-signoff sim build/crossings/all.toml vco_tune --corner $(CROSSING_CORNERS) --out build/crossings/vco_tune \
 	  > build/crossings/vco_tune.log 2>&1
-	$(PYTHON) tools/record.py --title "Crossings of the ranges" --command "make crossings" \
+	$(PYTHON) tools/record.py --title "Crossings of the ranges" --command "make crossings" --note $(RECORD_NOTE) \
 	  build/crossings doc/crossings.md $(CROSSING_BENCHES) vco_tune
+
+RECORD_NOTE := "The VCO core is simulated from its extracted layout (capacitance only) and every other block from its schematic, although signoff's row lines say \"on the schematic\"."
 
 # whole macro from a supply ramp with en already high, outside CI
 RAMP_CORNERS := tt,slow
@@ -81,6 +83,6 @@ ramps: all
 	  signoff sim build/ramps/ramps.toml $$bench --corner $(RAMP_CORNERS) --out build/ramps/$$bench \
 	    > build/ramps/$$bench.log 2>&1; \
 	done
-	$(PYTHON) tools/record.py --title "Whole macro from a supply ramp" --command "make ramps" \
+	$(PYTHON) tools/record.py --title "Whole macro from a supply ramp" --command "make ramps" --note $(RECORD_NOTE) \
 	  build/ramps doc/ramps.md pll_ramp_1us pll_ramp_100us
 

@@ -92,7 +92,7 @@ Second review
      - On a 100 us supply ramp with en high, bias_ok alone releases hold near 0.6 V, long before the ring can oscillate, and the ring drifts into its stuck symmetric state.
      - S
      - A threshold-stack supply sense with hysteresis in the bias block keeps hold high until vdd is above the ring's minimum working supply.
-     - ``hold_release_slow``, ``hold_release_tt`` and ``hold_release_fast`` (own): vdd when hold falls on the 100 us ramp (bias_startup), 50 mV above a supply at which the ring was shown running at that corner (vco_tune at vctrl = 0.35 V: 0.85 V at slow and tt, 0.75 V at fast). hold falls at 0.914, 1.006 and 0.847 V.
+     - First fixed by an rhigh-fed lockout, whose trip then failed at the crossings (review of the built design, row 1). The lockout now trips on device ratios, and ``hold_release`` and ``release_margin`` (own) hold it at every corner and crossing.
    * - 2
      - ready has no stated window, count tolerance or number of good windows, so it can rise before the output is within 500 ppm or come hundreds of microseconds late.
      - S
@@ -103,3 +103,108 @@ Second review
      - S
      - The t90 measurement reports the run length unless hold has fallen by the end and the final current is within 0.85 to 1.2 of its 10 uA design value.
      - ``bias_enable``, ``bias_ramp``, ``bias_startup`` (final current 0.861 to 1.183 of 10 uA over corners), and the tests of the measurement with a bias stuck at a fifth of its current and with hold stuck high.
+
+Review of the built design
+--------------------------
+
+Held after the loop first locked on the schematic. The landed circuit was read against the specification and run at the crossings of the ranges (ss at -40 C and 1.08 V with bcs passives, ff at 85 C and 1.08 V with wcs passives). Figures are from the runs of the benches named in CI (commit 5eafb29) and in ``make crossings``, on the schematic with the extracted VCO core where the bench holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 30 28
+
+   * - #
+     - Failing case
+     - Sev
+     - Fix
+     - Covered by
+   * - 1
+     - Supply lockout at the crossings. Its trip rode on the rhigh current: with ss at -40 C, 1.08 V and bcs passives hold never fell on the 100 us ramp, and with ff at 85 C and wcs passives it fell at 0.699 V, below the ring's working supply.
+     - S
+     - A lockout whose trip rests on device ratios: a PMOS diode, a 1 MOhm rhigh chain and an NMOS diode carry one current, and a comparator of the same unit geometry at 20 times the current density reads a tap of the chain, so the resistor enters only through a logarithm. Hysteresis shorts a chain segment.
+     - ``hold_release`` (at most 1.03 V) and ``release_margin`` (at least 50 mV above ``ring_min_v``), own, in signoff/pll.toml and signoff/crossings.toml. hold falls at 0.871, 0.935, 0.846, 0.991 and 0.740 V (tt, slow, fast, slow_bcs, fast_wcs), margins 0.258, 0.173, 0.233, 0.266 and 0.128 V (bias_startup and ring_supply, extracted core).
+   * - 2
+     - Disabled current with the lock detector: about 1.3 uA of standard-cell leakage at fast would exceed the whole limit beside 562 nA of analog leakage.
+     - S
+     - The detector will run on a switched rail. The analog blocks were cut to 353 nA: pump buffer mirror opened in sleep (183 to 40 nA), vco_ctrl's wide pair parked with nothing across it (146 to 57 nA).
+     - ``idd_off_analog`` (own, at most 400 nA at fast) and the share of each block in the README (pll_off at fast). The detector itself is not built (pending).
+   * - 3
+     - The hold-release rows had lower bounds only, from ring supplies that no bench measured.
+     - M
+     - ``ring_supply`` finds the lowest supply at which the ring on its floor current runs and both dividers toggle, and the upper bound is a row.
+     - ``release_margin`` and ``hold_release`` (own). ring_min_v is at most 0.6125, 0.7625 and at most 0.6125 V at tt, slow and fast, 0.725 V at slow_bcs and at most 0.6125 V at fast_wcs (ring_supply, extracted core).
+   * - 4
+     - pump_headroom checked only the up current at the lock point plus 0.2 V.
+     - M
+     - loop_pm measures up and down at the lock point plus and minus 0.2 V.
+     - ``pump_headroom`` and ``pump_headroom_down`` (own): 99.2, 97.8, 99.6% and 96.2, 99.1, 96.0% (loop_pm, tt, slow, fast).
+   * - 5
+     - cp_buffer was measured at vctrl = 0.6 V only.
+     - M
+     - The loop gain is stepped over 13 levels from 0.25 to 0.85 V, and the dummy node's tracking is swept.
+     - ``pump_buffer_span`` (own, worst over 0.25 to 0.85 V) and ``pump_dummy_tracking`` (own, at most 25 mV over the lock points). The 10 mV span is 0.49 to 0.88, 0.33 to 0.77 and 0.67 to 1.00 V, so the fast lock point sees 19.7 mV.
+   * - 6
+     - vco_top compared f at vdd with f at 0.85 V only, so a dip between them passed.
+     - M
+     - The 0.85 V run of vco_tune steps vctrl to vdd in four steps, and the figure is the smallest rise.
+     - ``vco_top`` (own, smallest step above 0): 4.41, 1.65 and 9.40 MHz at tt, slow and fast with the extracted core.
+   * - 7
+     - V-to-I offset takes much of vco_low's margin at fast.
+     - M
+     - A 30-sample DC run of the ring's control current, turned into frequency through the nominal tuning line of the extracted core.
+     - ``vco_low_offset`` (own): mean plus 3 sigma 74.7 MHz at fast (at most 80). ``vco_high_offset`` misses at slow: mean less 3 sigma 99.8 MHz, although every sample of an earlier run of the same 30 seeds gave at least 120.6 MHz, because vco_ctrl's input pair runs out of headroom at 0.85 V at slow (pending).
+   * - 8
+     - Pump mismatch was not reported.
+     - M
+     - ``cp_match``, 30 fixed-seed DC samples at vctrl = 0.55 V.
+     - ``pump_mismatch`` (stretch): sigma 1.03%, 3 sigma about the mean -4.08% at tt. The static phase offset waits for the real-number model (pending).
+   * - 9
+     - The bias benches loaded ib_cp and ib_buf with small diodes.
+     - M
+     - The bias benches load the outputs with the real cp, lpf, vco_ctrl and the ring's control gates.
+     - bias_enable, bias_ramp, bias_startup.
+   * - 10
+     - The t90 band of valid final currents (0.85 to 1.2) came from the corners' spread, not from the loop.
+     - M
+     - The band is an option of the measurement. loop_pm at the crossings gives 52.0 and 55.6 degrees with Icp of 11.2 and 8.9 uA, inside the loop's tolerance, so the band stays.
+     - bias benches at the crossings (doc/crossings.md).
+   * - 11
+     - clk_out idled high while disabled.
+     - M
+     - A four-stage driver, so clk_out follows div2 and idles low.
+     - pll_off levels (floating_nodes = 0).
+   * - 12
+     - With the reference stopped vctrl falls to 0, where the ring got no current, so both clocks stopped.
+     - S
+     - A floor in vco_ctrl: a second input device makes the amplifier force the larger of vctrl and a ratio-set floor, and a clamp pulls pctl down at once after hold.
+     - ``ring_floor`` (own, at least 1 MHz): 20.7, 16.1, 37.5, 19.5 and 26.4 MHz at vctrl = 0 (ring_supply, tt, slow, fast, slow_bcs, fast_wcs, extracted core). f(0.35 V) at fast stays 63.8 MHz (vco_tune, extracted core).
+   * - 13
+     - A lockout biased from the core is zero until start fires.
+     - S
+     - The lockout's chain is its own bias and takes nothing from the core.
+     - ``lockout_core_free`` (own, at most 10 mV): the trip moves 0.16 mV at most with the core held at zero or at a tenth (bias_startup).
+   * - 14
+     - en rising while vdd is inside the hysteresis band released hold before the lockout settled.
+     - S
+     - In sleep the lockout rests on not-ok, and a blanking node holds it there for about 50 ns after en rises.
+     - ``lockout_in_band`` (own, 0): hold never fell with en rising inside the band at any corner or crossing.
+   * - 15
+     - The lock detector as transistors would make pll_lock 70 to 120 minutes.
+     - S
+     - pll_lock will run its synthesised netlist through d_cosim.
+     - Not built yet (pending).
+   * - 16
+     - Window rule W = 16, K = 3 gave ready up to 2.13 us after lock.
+     - M
+     - W = 8, K = 5 to start, chosen on the model.
+     - Not built yet (pending).
+   * - 17
+     - A disable while clk_out is low gave an extra rising edge.
+     - M
+     - clk_out now idles low. The stop that waits for clk_out's next fall is not built, so a disable while clk_out is high still cuts that pulse short.
+     - Pending (clean_disable).
+   * - 18
+     - Only the pump buffer's stability was a row.
+     - M
+     - A loop-gain bench for vco_ctrl's amplifier with the ring's gates as load, and a settling figure for the bias after enable.
+     - ``vco_ctrl_stability`` (own): 60.3, 61.5 and 59.5 degrees over vctrl 0.45 to 0.75 V (vco_ctrl_loop). ``bias_settle`` (own, at most 300 ns into a 2% band): 121.8, 209.3 and 138.5 ns (bias_enable).
