@@ -1,9 +1,4 @@
 bias_startup: bias block with en high on a 100 us supply ramp from a discharged state
-
-* The lockout's snap stopped some runs with "timestep too small" (one corner of
-* this bench, two of ten mismatch samples). A 1 TOhm shunt on every node, 1 pA at
-* 1 V against the lockout's 100 nA, lets them through.
-.options rshunt=1e12
 .include spice/bias.spice
 .include spice/cp.spice
 .include spice/lpf.spice

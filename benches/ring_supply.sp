@@ -1,8 +1,7 @@
 ring_supply: lowest supply at which the ring on its floor current runs and both dividers toggle
 
-* The lockout's snap stopped some runs with "timestep too small" (one corner of
-* this bench, two of ten mismatch samples). A 1 TOhm shunt on every node, 1 pA at
-* 1 V against the lockout's 100 nA, lets them through.
+* The run at fast stopped with "timestep too small" at 271 ns. A 1 TOhm shunt on
+* every node, 1 pA at 1 V against the lockout's 100 nA, lets it through.
 .options rshunt=1e12
 .include spice/bias.spice
 .include spice/cp.spice

@@ -58,7 +58,7 @@ The wiring figures are from `signoff run signoff/vco_core.toml` and its extracte
 
 ## Results
 
-The figures below come from `signoff run` inside `bash .ci/run` on a clean clone of commit 5eafb29 with an empty HOME, on this machine. Source says which netlist: "extracted" rows hold the VCO core from its drawn layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" rows hold no VCO core or run it on the schematic blocks alone. signoff's own row lines say "on the schematic" for both. The ring_supply and bias_startup figures are from the same benches rerun with a 1 TOhm node shunt (see below), which moved none of them.
+The figures below come from `signoff run` inside `bash .ci/run` on a clean clone of commit 5eafb29 with an empty HOME, on this machine. Source says which netlist: "extracted" rows hold the VCO core from its drawn layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" rows hold no VCO core or run it on the schematic blocks alone. signoff's own row lines say "on the schematic" for both. The ring_supply figure at fast is from the same bench rerun with a 1 TOhm node shunt (see below), which moved none of its figures at the other corners.
 
 | Row | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The figures below come from `signoff run` inside `bash .ci/run` on a clean clone
 | Same on a 100 us ramp (ns) | at most 300 | 0 | 0 | 0 | schematic | bias_startup |
 | Start-up branch residue (%, own) | at most 1 | 0.0002 | 0.0000 | 0.015 | schematic | bias_enable |
 | vdd when hold falls, 100 us ramp (V, own) | at most 1.03 | 0.871 | 0.935 | 0.846 | schematic | bias_startup |
-| Same, 10 mismatch samples (V, own) | 0.82 to 1.03 at slow, 0.67 to 1.03 at fast | | 0.912 to 0.959 | 0.823 to 0.873 | schematic | bias_startup |
+| Same, 10 mismatch samples (V, own) | 0.82 to 1.03 at slow, 0.67 to 1.03 at fast | | **8 of 10 ran**, 0.923 to 0.959 | 0.823 to 0.873 | schematic | bias_startup |
 | Trip shift with the core at zero or a tenth (mV, own) | at most 10 | 0.06 | 0.18 | 0.16 | schematic | bias_startup |
 | hold falls with en rising inside the hysteresis band (own) | 0 | 0 | 0 | 0 | schematic | bias_startup |
 | Release less the ring's minimum supply (V, own) | at least 0.05 | 0.258 | 0.173 | 0.233 | extracted | ring_supply |
@@ -95,7 +95,7 @@ The figures below come from `signoff run` inside `bash .ci/run` on a clean clone
 | Nodes more than 0.1 V from a rail, disabled (own) | 0 | 0 | 0 | 0 | extracted | pll_off |
 | Core duty cycle alone, 6.4 uA control (%, own) | 48 to 52 | 49.79 | 49.77 | 49.82 | extracted | vco_core_duty (signoff/vco_core.toml) |
 
-The V-to-I mismatch rows turn each sample's DC control current into a frequency through a straight line fitted to vco_tune (extracted core) and vco_ctrl_offset's nominal current at vctrl = 0.30, 0.35 and 0.40 V at fast and 0.80, 0.85 and 0.90 V at slow. The line's constants sit in the rows' `at` keys and must be fitted again whenever vco_ctrl or the core changes. The slow row misses because vco_ctrl's input pair has almost no headroom at vctrl = 0.85 V at slow, so a few samples lose regulation and throw the spread wide on the high side; it stays in `signoff/pending`.
+The V-to-I mismatch rows turn each sample's DC control current into a frequency through a straight line fitted to vco_tune (extracted core) and vco_ctrl_offset's nominal current at vctrl = 0.30, 0.35 and 0.40 V at fast and 0.80, 0.85 and 0.90 V at slow. The line's constants sit in the rows' `at` keys and must be fitted again whenever vco_ctrl or the core changes. The slow row misses because vco_ctrl's input pair has almost no headroom at vctrl = 0.85 V at slow, so a few samples lose regulation and throw the spread wide on the high side; it stays in `signoff/pending`, as does the slow mismatch row of the lockout trip, two of whose samples stop on "timestep too small".
 
 The disabled current has no lock detector in it yet. Its share by block, from the same pll_off run at fast (ff, 1.32 V, 85 C), which runs a second copy of the top level with one ammeter a block:
 
@@ -150,4 +150,4 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Pytho
 
 ## Run times
 
-The whole CI (`bash .ci/run` on a clean clone of commit 5eafb29 with an empty HOME, 8 cores) took 43.3 minutes of wall time and 157 minutes of user time, while the crossing and ramp runs shared the machine for most of it. On a 2-core machine the same work needs at least 79 minutes (157 / 2). One pll_lock run with the extracted core takes 23 to 26 minutes of one core, one loop_pm run about 1.5 minutes (7 to 9 before its decks were cut down), one ring_supply run about 5 minutes and one vco_tune point 2 to 4 minutes. That CI run failed on two runs that stopped with "timestep too small" (ring_supply at fast, and two of the ten slow mismatch samples of bias_startup), which the node shunt in those two benches mends.
+The whole CI (`bash .ci/run` on a clean clone of commit 5eafb29 with an empty HOME, 8 cores) took 43.3 minutes of wall time and 157 minutes of user time, while the crossing and ramp runs shared the machine for most of it. On a 2-core machine the same work needs at least 79 minutes (157 / 2). One pll_lock run with the extracted core takes 23 to 26 minutes of one core, one loop_pm run about 1.5 minutes (7 to 9 before its decks were cut down), one ring_supply run about 5 minutes and one vco_tune point 2 to 4 minutes. That CI run failed on runs that stopped with "timestep too small": ring_supply at fast, which a node shunt in that bench mends, and two of the ten slow mismatch samples of bias_startup, whose row stays open in `signoff/pending`.

@@ -92,4 +92,4 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 
 **A comparison in a let line wrote a file.** In the vco_tune sweep, `let lower = rise < $min_step` was read as a redirect from a file named 1e6, and the smallest step stayed at its start value. Fix: `lt` and `gt` in every comparison.
 
-**Timestep too small at the lockout's snap.** In CI on commit 5eafb29, ring_supply at fast stopped at 271 ns and two of the ten slow mismatch samples of bias_startup stopped at 87.8 us, each with "timestep too small", though the same benches had run on the netlists of an hour before. A larger gmin (1e-10) did not help. Fix: `.options rshunt=1e12` in those two benches, 1 pA at 1 V on every node against the lockout's 100 nA. With it every run went through and the figures did not move (ring_supply at fast: 0.233 V of margin, 37.5 MHz floor; ten slow samples released hold at 0.912 to 0.959 V, as before).
+**Timestep too small at the lockout's snap.** In CI on commit 5eafb29, ring_supply at fast stopped at 271 ns and samples 8 and 9 of the ten slow mismatch samples of bias_startup stopped near 88 us, each with "timestep too small", though the same benches had run on the netlists of an hour before. A larger gmin (1e-10) did not help. A 1 TOhm shunt on every node (`.options rshunt=1e12`, 1 pA at 1 V against the lockout's 100 nA) let ring_supply through at every corner and crossing with unchanged figures (0.233 V of margin and a 37.5 MHz floor at fast), and it stays in that bench. In bias_startup the same shunt let all ten slow samples through (0.912 to 0.959 V) but stopped the nominal run at slow_bcs at 134 us, so that bench runs without it and the slow mismatch row stays open. The snap itself needs to be made gentler on the simulator.
