@@ -123,11 +123,11 @@ loop_pm also gives the loop parameters it uses (extracted core):
 
 doc/lock_tt.png shows vctrl and the 1 us windowed output frequency of that CI run's pll_lock at tt (extracted core), drawn by `tools/plot_lock.py`.
 
-The crossings of the ranges (slow_bcs: ss, -40 C, 1.08 V, bcs passives; fast_wcs: ff, 85 C, 1.08 V, wcs passives) are recorded in doc/crossings.md by `make crossings`, failures included. The whole loop locks there in 2.59 and 3.61 us, and every row met. That run used commit c3ec346, whose vco_ctrl parked its pull-down foot at vdd in sleep; its ring_supply stopped on "timestep too small" at slow_bcs and was rerun on the later netlist, which is the one recorded. signoff/crossings.toml keeps the lockout and ring-supply cases, which failed there before the lockout was redesigned.
+The crossings of the ranges (slow_bcs: ss, -40 C, 1.08 V, bcs passives; fast_wcs: ff, 85 C, 1.08 V, wcs passives) are recorded in doc/crossings.md by `make crossings`, failures included. The whole loop locks there in 2.59 and 3.61 us. Every row was met but two: the lockout's mismatch rows, run there with ten samples at each crossing, lost three of their twenty samples to "timestep too small" (the same fault as the slow mismatch row in CI), and the model agreement row has no model yet. That run used commit c3ec346, whose vco_ctrl parked its pull-down foot at vdd in sleep; its ring_supply stopped on "timestep too small" at slow_bcs and was rerun on commit 5eafb29, which is the run recorded. signoff/crossings.toml keeps the lockout and ring-supply cases, which failed there before the lockout was redesigned.
 
-The supply-ramp runs (`make ramps`, doc/ramps.md) start the whole macro from 0 V with en tied high. After a 1 us ramp it locks 2.67 us (tt) and 3.80 us (slow) after vdd passes 1.08 V.
+The supply-ramp runs (`make ramps`, doc/ramps.md, commit c3ec346) start the whole macro from 0 V with en tied high. After a 1 us ramp it locks 2.67 us (tt) and 3.80 us (slow) after vdd passes 1.08 V. The 100 us ramps were stopped a third of the way through, because the bench keeps its 50 ps step through the whole ramp, and they stay in `signoff/pending`.
 
-Not built yet, and listed in `signoff/pending`: the lock detector and ready, the real-number model (and with it the model agreement and static phase offset rows), the jitter estimate, the datasheet, the logic fault, and the stop that waits for clk_out's next fall after a disable.
+Not built yet, and listed in `signoff/pending`: the lock detector and ready, the real-number model (and with it the model agreement and static phase offset rows), the jitter estimate, the datasheet, the logic fault, the stop that waits for clk_out's next fall after a disable, and the 100 us supply-ramp runs.
 
 ## Building and testing
 

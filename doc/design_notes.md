@@ -20,6 +20,20 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 
 **Apparent 3% ripple in the bias current.** It was an artefact of trapezoidal integration in the ammeter current and disappears with gear.
 
+**Lockout trip rode on the rhigh current.** The first lockout compared an rhigh-fed NMOS diode with a PMOS detector, so its trip followed the resistor's corner: at ss, -40 C, 1.08 V with bcs passives hold never fell on the 100 us ramp (bias at 0.39 of nominal), and at ff, 85 C with wcs passives it fell at 0.699 V (bias_startup at slow_bcs and fast_wcs). Fix: a PMOS diode, a 1 MOhm rhigh chain and an NMOS diode carry one current, and a comparator whose gate sits 0.35 of the way down the chain runs against twice that current at 20 times the diode's current density. The trip is then Vsg + Vgs + 2.9 nUT ln 20, and the resistor moves it only through nUT ln R (+55 mV at slow_bcs, -106 mV at fast_wcs). It takes nothing from the core, and hold now falls at 0.871 to 0.991 V at every corner and crossing.
+
+**Unlike geometries broke the ratio.** A 1u/2u comparator against a 20u/1u diode had another threshold from its narrow width and length, and the chain term came out 2.8 times larger at fast than at slow instead of about 1.5. Fix: every unit of the diode and the comparator has the same finger geometry.
+
+**The NMOS diode stopped being a diode at fast.** At ff, 85 C and 100 nA it sat at a Vgs of 24 mV (W/L 10), and its mirror carried 1.85 times the current. Fix: W/L 1.5, three units of 1u/2u.
+
+**The first weak-inversion lockout was slow.** With a 6 to 10 MOhm chain and 1 um units, the chain's RC and the diode's gate charge made bias_enable's t90 1258 ns at slow. Fix: a 1 MOhm chain and 0.35 um units, 195 ns.
+
+**Switched-unit hysteresis stalled ngspice.** With an extra comparator unit switched in, six of ten mismatch samples stopped with "timestep too small" at the snap. Fix: the hysteresis shorts a 64 um rhigh segment, with 40 fF on supply_det, and every bench ramp is 100 us (a 20 us ramp still stalled two of ten samples).
+
+**En rising inside the hysteresis band.** Fix: in sleep supply_det is parked low and the chain sits at vdd, so the comparator starts on its not-ok side, and a blanking node holds supply_det low for about 50 ns at slow while the chain settles after en rises. hold never fell early in that case at any corner or crossing (bias_startup).
+
+**Overshoot figure measured the start-up kick.** ib_cp jumps to about three times its value for 20 ns when the core starts, from the kick and about 0.7 pF of pump gate on ib_cp, so a peak-overshoot figure read 80 to 240%. Fix: the stability row takes the settling time into a 2% band (settle_ns).
+
 ## VCO core
 
 **Tuning sign reversed.** The first delay cell had a strong cross-coupled PMOS pair (0.5u/0.13u) in parallel with the control pair and the NMOS pair on a footer switch. The frequency fell as the control current rose (2.1 GHz at 5 uA, stopped at 40 uA), because the control current only fought the NMOS pull-down. Fix: the control pair now feeds the cross-coupled PMOS in series (next notes).
@@ -62,6 +76,12 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 
 **Floating foot in vco_ctrl at slow.** The pull-down mirror's new foot switch left its source node between two off devices in sleep, and at -40 C it settled at 0.103 V (pll_off at slow, floating_nodes = 2). A PMOS park to vdd fixed the node but made ring_supply stop at slow_bcs with "timestep too small" at 469 ns, every time, while the same bench ran without it. Fix: an NMOS park to vss on hold. It adds about 8 nA at fast (353 nA for the analog blocks, pll_off).
 
+**Floor through the amplifier settled slowly at slow.** A second input device on vfloor makes the amplifier force the larger of vctrl and vfloor, but at slow and -40 C the pair has almost no current at that 0.25 V common mode, so pctl took 2.5 to 4.4 us to come down from vdd after hold and ring_min read 0.94 V. Fix: a clamp (xmp_cl) from a ring-sized diode at 0.3 uA pulls pctl down at once. ring_min at slow is now 0.7625 V (ring_supply).
+
+**vco_ctrl leaked 146 nA in sleep.** The wide 4u/0.5u pair had vdd across it in hold. Fix: the tails are parked at vdd and the output pull-down has stacked foot switches, 57 nA at fast (pll_off). The lv NMOS still leaks about 12 nA/um at L = 1 um at ff and 85 C.
+
+**V-to-I amplifier at the top of its input range at slow.** At vctrl = 0.85 V and slow the input pair's tails sit near 0.40 V and its drains near 0.42 V, so in some mismatch samples the loop loses regulation (node_a up to 120 mV above vctrl, one sample at 2.8 times the nominal current). vco_high_offset misses on its 3 sigma spread (99.8 MHz against 115) although each sample runs above 115 MHz. Not fixed yet: the amplifier needs more input headroom there.
+
 ## Charge pump
 
 **Down current 20% high.** A 1:2 NMOS mirror copied the reference with the diode at about 0.4 V and the sink at about 0.6 V, and DIBL in weak inversion plus a narrow-width ratio error put the down current 20% above the up current. Fix: L = 8u, identical fingers (ng=2), and a reference copy of 4.6 uA trimmed for the diode's lower Vds.
@@ -69,6 +89,12 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 **Dummy node lost vctrl with up held on.** A 10 uA buffer tail cannot source the 10 uA that the sink draws from the dummy node. Fix: a 20 uA tail from a 5 uA reference, about 60 uA for the pump in all.
 
 **Dummy node lost vctrl above 0.75 V at slow.** The 4u PMOS mirror of the buffer pushed the diode-side input device into triode. Fix: mirror widened to 16u, and the dummy node now follows vctrl up to 0.9 V at slow.
+
+**Pump leaked 183 nA in sleep.** The buffer's mirror diode was parked at vdd, so the 16u/1u input pair had vdd across it with its other terminals near vss, and long lv NMOS leak about 15 nA a square there. Fix: the diode connection opens through a 4u transmission gate in sleep, the gate line parks at vdd and the pair's drain at vss, 39.6 nA at fast (pll_off). The switch resistance in the gate line costs the buffer margin at slow (75.8 to 69.3 degrees).
+
+**Wide single fingers are modelled wrongly.** The planted pump fault drew the mirror as one 64 um finger, which the kit's PSP model gives 2.3 uA where four 16 um fingers give 40.5 uA (a 32 um finger gave 6.9 uA). Fix: the fault draws fingers as wide as the design's. Note that 16 um single fingers agree with two 8 um fingers only to about 3%.
+
+**Dummy node tracks only over about 0.4 V.** The buffer's DC loop gain is about 20, so the dummy node stays within 10 mV of vctrl only over a 0.4 V span whose centre moves with the corner, and it misses the fast lock point by 19.7 mV (cp_buffer). At 25 mV on about 30 fF the shared charge is under 1 fC, about 0.1 ps of static offset, so the row holds 25 mV. A cascoded or two-stage buffer would track within 10 mV everywhere.
 
 ## PFD
 
@@ -93,3 +119,9 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 **A comparison in a let line wrote a file.** In the vco_tune sweep, `let lower = rise < $min_step` was read as a redirect from a file named 1e6, and the smallest step stayed at its start value. Fix: `lt` and `gt` in every comparison.
 
 **Timestep too small at the lockout's snap.** In CI on commit 5eafb29, ring_supply at fast stopped at 271 ns and samples 8 and 9 of the ten slow mismatch samples of bias_startup stopped near 88 us, each with "timestep too small", though the same benches had run on the netlists of an hour before. A larger gmin (1e-10) did not help. A 1 TOhm shunt on every node (`.options rshunt=1e12`, 1 pA at 1 V against the lockout's 100 nA) let ring_supply through at every corner and crossing with unchanged figures (0.233 V of margin and a 37.5 MHz floor at fast), and it stays in that bench. In bias_startup the same shunt let all ten slow samples through (0.912 to 0.959 V) but stopped the nominal run at slow_bcs at 134 us, so that bench runs without it and the slow mismatch row stays open. The snap itself needs to be made gentler on the simulator.
+
+**loop_pm took 7 to 9 minutes a corner.** A 2.1 us coarse staircase took 3 minutes and a 1.1 us delay run at 20 ps steps another 3. The ring settles within two periods of a step, and the delay is steady to 1 ps from the second feedback edge. Fix: 80 ns steps measured over their last 60 ns, coarse levels 0.55, 0.35, 0.45 and 0.75 V, and a 227 ns delay run at 50 ps, 1.3 to 1.7 minutes a corner with the same margin within 0.15 degrees.
+
+**The short staircase lost the ring at slow.** With a pulsed enable the bias took about 100 ns and the ring at low current gave its first edge at 188 ns. Fix: the bias runs from the operating point, a bench hold releases the ring at 20 ns, and the staircase starts at 0.55 V.
+
+**vco_ctrl's loop has no net to break.** Its loop gain is taken from the closed-loop ratio T = node_a/vctrl; a broken copy gave 66.9 against 63.8 degrees at tt because breaking drops xmn_b's gate load. Where T at DC leaves 0.9 to 1.02 (the floor input near 0.3 V, the top of the range) the method does not hold, so vco_ctrl_loop covers vctrl from 0.45 to 0.75 V.
