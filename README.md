@@ -150,4 +150,4 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Pytho
 
 ## Run times
 
-The whole CI (`bash .ci/run` on a clean clone of commit 5eafb29 with an empty HOME, 8 cores) took 43.3 minutes of wall time and 157 minutes of user time, while the crossing and ramp runs shared the machine for most of it. On a 2-core machine the same work needs at least 79 minutes (157 / 2). One pll_lock run with the extracted core takes 23 to 26 minutes of one core, one loop_pm run about 1.5 minutes (7 to 9 before its decks were cut down), one ring_supply run about 5 minutes and one vco_tune point 2 to 4 minutes. That CI run failed on runs that stopped with "timestep too small": ring_supply at fast, which a node shunt in that bench mends, and two of the ten slow mismatch samples of bias_startup, whose row stays open in `signoff/pending`.
+The last whole CI (`bash .ci/run` on a clean clone of commit 5374ffe with an empty HOME, 8 cores) exited 0 in 49.5 minutes of wall time and 226 minutes of user time: crossings SIGNOFF PASS, pll SIGNOFF OPEN (every failed row is in `signoff/pending`), vco_core SIGNOFF PASS. That is over the 180 minutes of user time that a 2-core machine allows within its 120-minute limit, so CI time is an open item in `signoff/pending`. Its three pll_lock runs took about 38 minutes of one core each, against 24 to 26 minutes in the run of commit 5eafb29 an hour earlier on the same decks (43.3 minutes wall, 157 minutes user, which failed on the two timestep faults described above). One loop_pm run takes about 1.5 minutes (7 to 9 before its decks were cut down), one ring_supply run about 5 minutes and one vco_tune point 2 to 4 minutes.
