@@ -75,9 +75,9 @@ ramps: all
 	@mkdir -p build/ramps
 	@printf '%s\n' 'include = "signoff/pll.toml"' \
 	  '[[bench]]' 'name = "pll_ramp_1us"' 'command = "python3 tools/pll_lock.py --ramp 1e-6"' \
-	  'cell = ["bias", "refbuf", "pfd", "cp", "lpf", "vco_ctrl", "vco_core", "div4"]' 'minutes = 60' \
+	  'cell = ["bias", "refbuf", "pfd", "cp", "lpf", "vco_ctrl", "vco_core", "div4", "stop"]' 'minutes = 60' \
 	  '[[bench]]' 'name = "pll_ramp_100us"' 'command = "python3 tools/pll_lock.py --ramp 100e-6"' \
-	  'cell = ["bias", "refbuf", "pfd", "cp", "lpf", "vco_ctrl", "vco_core", "div4"]' 'minutes = 120' \
+	  'cell = ["bias", "refbuf", "pfd", "cp", "lpf", "vco_ctrl", "vco_core", "div4", "stop"]' 'minutes = 300' \
 	  > build/ramps/ramps.toml
 	-for bench in pll_ramp_1us pll_ramp_100us; do \
 	  signoff sim build/ramps/ramps.toml $$bench --corner $(RAMP_CORNERS) --out build/ramps/$$bench \

@@ -11,7 +11,7 @@ viddd vsupd vddd 0
 vref ref_src 0 pulse(0 {vdd} 2n 1n 1n 19.833n 41.667n)
 rref ref_src ref_in 50
 
-* en held low through 1 kOhm; currents are averaged over nine whole reference periods
+* en held low through 1 kOhm; currents are averaged over three whole reference periods
 ven en_src 0 0
 ren en_src en 1k
 
@@ -21,6 +21,7 @@ xload clk_out 0 cparasitic c=100f
 * Second copy of the top level, one supply ammeter a block, for the share table.
 * Its sum is held against the whole macro's current above.
 vb_bias vsup b_bias 0
+vb_stop vsup b_stop 0
 vb_refbuf vsup b_refbuf 0
 vb_pfd vsup b_pfd 0
 vb_cp vsup b_cp 0
@@ -30,7 +31,8 @@ vb_core vsup b_core 0
 vb_div4 vsup b_div4 0
 rref2 ref_src c_ref_in 50
 ren2 en_src c_en 1k
-xc_bias c_en c_ib_cp c_ib_vco c_ib_buf c_hold b_bias 0 bias
+xc_bias c_run c_ib_cp c_ib_vco c_ib_buf c_hold_raw b_bias 0 bias
+xc_stop c_en c_clk_out c_hold_raw c_hold c_run b_stop 0 stop
 xc_refbuf c_ref_in c_en c_ref_ck b_refbuf 0 refbuf
 xc_pfd c_ref_ck c_fb_ck c_hold c_up c_upb c_dn c_dnb b_pfd 0 pfd
 xc_cp c_up c_upb c_dn c_dnb c_ib_cp c_ib_buf c_en c_vctrl b_cp 0 cp
@@ -44,17 +46,17 @@ xc_load c_clk_out 0 cparasitic c=100f
 set num_threads=1
 op
 print all > nodes.txt
-tran 50p 500n
-meas tran idd_a avg i(vidd) from=85.333n to=460.333n
-meas tran iddd_a avg i(viddd) from=85.333n to=460.333n
+tran 0.2n 212n 0 0.2n
+meas tran idd_a avg i(vidd) from=85.333n to=210.333n
+meas tran iddd_a avg i(viddd) from=85.333n to=210.333n
 let idd_off_na = (idd_a + iddd_a) * 1e9
 let iddd_off_na = iddd_a * 1e9
 print idd_off_na iddd_off_na
 
 * share of each block
 let blocks_na = 0
-foreach block bias refbuf pfd cp lpf ctrl core div4
-  meas tran i_$block avg i(vb_$block) from=85.333n to=460.333n
+foreach block bias stop refbuf pfd cp lpf ctrl core div4
+  meas tran i_$block avg i(vb_$block) from=85.333n to=210.333n
   let share_na = i_$block * 1e9
   let blocks_na = blocks_na + share_na
   echo off_{$block}_na = $&share_na

@@ -1,8 +1,11 @@
 ring_supply: lowest supply at which the ring on its floor current runs and both dividers toggle
 
-* The run at fast stopped with "timestep too small" at 271 ns. A 1 TOhm shunt on
-* every node, 1 pA at 1 V against the lockout's 100 nA, lets it through.
-.options rshunt=1e12
+* Ring runs stopped with "timestep too small" at nodes that sit at a rail with
+* almost no current (en, xbias.enb), at fast and, once vco_ctrl had grown, at tt,
+* slow and fast_wcs, each time at another instant. A 1 TOhm shunt on every node
+* (1 pA at 1 V against the lockout's 100 nA) and a 10 pA absolute current
+* tolerance let every such case through.
+.options rshunt=1e12 abstol=1e-11
 .include spice/bias.spice
 .include spice/cp.spice
 .include spice/lpf.spice
@@ -14,7 +17,7 @@ ring_supply: lowest supply at which the ring on its floor current runs and both 
 * feeds ib_vco runs from the corner's supply, because its lockout would keep hold
 * high below its trip, and the ring is released by its own hold edge instead.
 .param vring={vdd}
-.param tramp=100u
+.param tramp=100u tknee=5u
 
 * corner supply and enable
 vsup vdd 0 {vdd}
@@ -49,8 +52,10 @@ xw_fb_ck fb_ck 0 cparasitic c=15f
 xw_clk_out clk_out 0 cparasitic c=100f
 
 * Second bias with en high on a 100 us ramp from a discharged state, for the
-* supply at which its own hold falls. It idles at 0 V during the ring runs.
-vramp vramp 0 pwl(0 0 {tramp} {vdd})
+* supply at which its own hold falls. It idles at 0 V during the ring runs. The
+* ramp reaches 0.5 V in 5 us, well below the lowest trip at any corner (0.74 V at
+* fast_wcs), and rises at the 100 us ramp's rate from there.
+vramp vramp 0 pwl(0 0 {tknee} 0.5 {tknee + (vdd - 0.5) * tramp / vdd} {vdd})
 rramp vramp vdd_ramp 1
 rramp_en vdd_ramp en_ramp 1k
 xbias_ramp en_ramp ib_cp_ramp ib_vco_ramp ib_buf_ramp hold_ramp vdd_ramp 0 bias
@@ -61,21 +66,37 @@ xw_hold_ramp hold_ramp 0 cparasitic c=40f
 
 .control
 set num_threads=1
-save v(vco_ck) v(fb_ck) v(clk_out) v(vring) v(hold_ramp) v(vdd_ramp)
 
-* Each supply is tried on a short run first and on a long one if the dividers
-* have not toggled twice yet. The long run covers the slow corner, where the ring
-* runs at its floor frequency well below 1 MHz near its lowest supply.
-set step = 0.5n
+* A ring run pauses at each of these times and ends at the first pause where both
+* dividers have risen twice, and at the corner's supply vco_ck nine times. It
+* goes on to 3 us for the slow corner, where the ring runs well below 1 MHz near
+* its lowest supply. The 2 ns step limit only matters while the ring is idle.
+set pauses = ( 0.2u 0.25u 0.3u 0.35u 0.4u 0.45u 0.5u 0.55u 0.6u 0.65u 0.7u 0.75u 0.8u 0.9u 1.0u 1.25u 1.5u 2.0u 2.5u )
 
-* at the corner's supply, for the floor frequency
+* Run 0 is at the corner's supply, for the floor frequency. Runs 1 to 5 bisect
+* between 0.6 and 1.0 V to 12.5 mV. Loop state is kept in set variables, because
+* vectors do not outlive the plot of the run that made them.
 alterparam tramp=1
-set ok = 0
-foreach span 1.02u 3.02u
-  if $ok = 0
-    reset
-    tran $step $span 0 $step
-    linearize v(vco_ck) v(fb_ck) v(clk_out) v(vring)
+alterparam tknee=1
+set low = 0.6
+set high = 1.0
+foreach run 0 1 2 3 4 5
+  if $run > 0
+    let mid = ($low + $high) / 2
+    set mid = "$&mid"
+    alterparam vring=$mid
+  end
+  delete all
+  save v(vco_ck) v(fb_ck) v(clk_out) v(vring)
+  reset
+  foreach pause $pauses
+    stop when time = $pause
+  end
+  tran 0.5n 3.02u 0 2n
+
+  let ok = 0
+  let segment = 0
+  while segment < 20
     let vhalf = v(vring)[0] / 2
     let ticks = length(time)
     let vco_hi = v(vco_ck) gt vhalf
@@ -84,50 +105,86 @@ foreach span 1.02u 3.02u
     let vco_rises = mean((vco_hi[1, ticks - 1] - vco_hi[0, ticks - 2]) gt 0) * (ticks - 1)
     let fb_rises = mean((fb_hi[1, ticks - 1] - fb_hi[0, ticks - 2]) gt 0) * (ticks - 1)
     let out_rises = mean((out_hi[1, ticks - 1] - out_hi[0, ticks - 2]) gt 0) * (ticks - 1)
-    if fb_rises >= 2 and out_rises >= 2
-      set ok = 1
+    let toggled = (fb_rises gt 1.5) and (out_rises gt 1.5)
+    if $run = 0
+      let toggled = toggled and (vco_rises gt 8.5)
     end
-  end
-end
-if $ok = 0
-  echo "ring: dividers idle at the corner's supply"
-  quit
-end
-
-* floor frequency over the last eight vco_ck periods
-let rises = 0
-let first = 0
-let last = 0
-let index = ticks - 2
-while index > 0
-  if vco_hi[index + 1] > vco_hi[index]
-    let rises = rises + 1
-    if rises = 1
-      let last = time[index]
-    end
-    if rises = 9
-      let first = time[index]
+    if toggled
+      let ok = 1
       break
     end
+    if time[ticks - 1] gt 3.01u
+      break
+    end
+    resume
+    let segment = segment + 1
   end
-  let index = index - 1
-end
-if rises < 9
-  echo "ring: fewer than nine vco_ck edges at the corner's supply"
-  quit
-end
-let f_floor_mhz = 8 / (last - first) / 1e6
-echo "f_floor_mhz = $&f_floor_mhz"
+  let stopped_us = time[ticks - 1] * 1e6
+  if ok = 0 and stopped_us lt 3.01
+    echo "ring run stopped early at $&stopped_us us"
+    quit
+  end
 
-* lockout on the ramp, with the ring held off
+  if $run = 0
+    if ok = 0
+      echo "ring: dividers idle at the corner's supply"
+      quit
+    end
+
+    * Floor frequency over the last four vco_ck periods. The first four are
+    * skipped, because at slow they run up to 15% long while pctl settles.
+    let rises = 0
+    let first = 0
+    let last = 0
+    let index = ticks - 2
+    while index >= 0
+      if vco_hi[index + 1] > vco_hi[index]
+        let rises = rises + 1
+        let vco_a = v(vco_ck)[index]
+        let vco_b = v(vco_ck)[index + 1]
+        let crossing = time[index] + (time[index + 1] - time[index]) * (vhalf - vco_a) / (vco_b - vco_a)
+        if rises = 1
+          let last = crossing
+        end
+        if rises = 5
+          let first = crossing
+          break
+        end
+      end
+      let index = index - 1
+    end
+    let f_floor_mhz = 4 / (last - first) / 1e6
+    echo "f_floor_mhz = $&f_floor_mhz"
+    let ramp_end = 7u + (1 - 0.5 / (2 * vhalf)) * 100u
+    set ramp_end = "$&ramp_end"
+  else
+    echo "ring at $mid V: fb_ck $&fb_rises, clk_out $&out_rises at $&stopped_us us"
+    if ok = 1
+      set high = $mid
+    else
+      set low = $mid
+    end
+  end
+end
+echo "ring_min_v = $high"
+
+* Lockout on the ramp, with the ring held off. Keep the 20 ns step limit: with
+* 100 ns ngspice stalled at the lockout's snap at slow.
+delete all
+save v(hold_ramp) v(vdd_ramp)
 alterparam vring=0
 alterparam tramp=100u
+alterparam tknee=5u
 reset
-tran 20n 102u 0 20n uic
-let vhalf_ramp = v(vdd_ramp) / 2
-let released = v(hold_ramp) lt vhalf_ramp
-let last = length(released) - 1
-if released[last] = 0
+tran 20n $ramp_end 0 20n uic
+let ramp_short = time[length(time) - 1] lt ($ramp_end - 0.1u)
+if ramp_short
+  echo "ramp run stopped early"
+  quit
+end
+let margin_ramp = v(hold_ramp) - v(vdd_ramp) / 2
+let last = length(margin_ramp) - 1
+if margin_ramp[last] ge 0
   echo "ramp: hold never fell"
   quit
 end
@@ -135,51 +192,15 @@ end
 * the last fall of hold
 let index = last
 while index > 0
-  if released[index - 1] = 0
+  if margin_ramp[index - 1] ge 0
     break
   end
   let index = index - 1
 end
-let vdd_release_v = v(vdd_ramp)[index]
+let share = margin_ramp[index - 1] / (margin_ramp[index - 1] - margin_ramp[index])
+let vdd_release_v = v(vdd_ramp)[index - 1] + share * (v(vdd_ramp)[index] - v(vdd_ramp)[index - 1])
 echo "vdd_release_v = $&vdd_release_v"
-set release = "$&vdd_release_v"
-
-* Bisection between vmin and vmax, five points, 12.5 mV resolution. A supply
-* passes when fb_ck and clk_out each rise at least twice.
-alterparam tramp=1
-set low = 0.6
-set high = 1.0
-repeat 5
-  let mid = ($low + $high) / 2
-  set mid = "$&mid"
-  alterparam vring=$mid
-  set ok = 0
-  foreach span 1.02u 3.02u
-    if $ok = 0
-      reset
-      tran $step $span 0 $step
-      linearize v(fb_ck) v(clk_out)
-      let vhalf = $mid / 2
-      let ticks = length(time)
-      let fb_hi = v(fb_ck) gt vhalf
-      let out_hi = v(clk_out) gt vhalf
-      let fb_rises = mean((fb_hi[1, ticks - 1] - fb_hi[0, ticks - 2]) gt 0) * (ticks - 1)
-      let out_rises = mean((out_hi[1, ticks - 1] - out_hi[0, ticks - 2]) gt 0) * (ticks - 1)
-      if fb_rises >= 2 and out_rises >= 2
-        set ok = 1
-      end
-    end
-  end
-  echo "ring at $mid V: fb_ck $&fb_rises, clk_out $&out_rises"
-  if $ok = 1
-    set high = $mid
-  else
-    set low = $mid
-  end
-end
-let ring_min_v = $high
-echo "ring_min_v = $&ring_min_v"
-let release_margin_v = $release - $high
+let release_margin_v = vdd_release_v - $high
 echo "release_margin_v = $&release_margin_v"
 .endc
 .end

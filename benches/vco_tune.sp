@@ -45,48 +45,85 @@ xcfb fb_ck 0 cparasitic c=10f
 set num_threads=1
 save v(vco_ck) v(clk_out) v(vdd) i(vdd) v(flag)
 
-* vctrl itself, with duty and supply current
-tran 50p 600n
-let swept = v(flag)[0]
-let vhalf = mean(v(vdd)) / 2
-meas tran tper trig v(vco_ck) val=$&vhalf td=120n rise=1 targ v(vco_ck) val=$&vhalf td=120n rise=9
-let f_mhz = 8 / tper / 1e6
-meas tran tstart when v(clk_out)=$&vhalf td=120n rise=1
-meas tran tstop when v(clk_out)=$&vhalf td=120n rise=5
-let high = 0
-foreach k 1 2 3 4
-  meas tran trise when v(clk_out)=$&vhalf td=120n rise=$k
-  meas tran tfall when v(clk_out)=$&vhalf td=$&trise fall=1
-  let high = high + tfall - trise
-end
-let duty_pct = 100 * high / (tstop - tstart)
-meas tran isup avg i(vdd) from=120n to=600n
-let idd_ua = -isup * 1e6
-echo "f_mhz = $&f_mhz"
-echo "duty_pct = $&duty_pct"
-echo "idd_ua = $&idd_ua"
+* Every run pauses at these times and ends at the first pause with enough edges
+* after the 120 ns the ring takes to settle: nine vco_ck rises for the frequency,
+* and five clk_out rises for the duty cycle and the supply current, each with one
+* to spare in case the first straddles 120 ns.
+set pauses = ( 140n 150n 160n 170n 180n 190n 200n 215n 230n 250n 275n 300n 350n 400n 450n 500n 550n )
 
-* Four more points from 0.85 V to vdd; the figure is the smallest rise between
-* neighbours, so a dip anywhere in the top of the range shows as a negative step.
-* Each point is its own run, and a stopped ring fails its measure.
-if swept gt 0.5
-  set min_step = "1e6"
-  set f_last = "$&f_mhz"
-  foreach k 1 2 3 4
-    alterparam point=$k
+* Point 0 is vctrl itself. The run at 0.85 V goes on to four more points up to
+* vdd, and the figure is the smallest rise between neighbours, so a dip anywhere
+* in the top of the range shows as a negative step.
+set sweep = 1
+set min_step = "1e6"
+foreach point 0 1 2 3 4
+  if $sweep = 1
+    alterparam point=$point
     reset
-    tran 100p 250n
-    let vhalf = mean(v(vdd)) / 2
-    meas tran tstep trig v(vco_ck) val=$&vhalf td=120n rise=1 targ v(vco_ck) val=$&vhalf td=120n rise=9
-    let f_now = 8 / tstep / 1e6
-    echo "f_step$k = $&f_now"
-    let rise = f_now - $f_last
-    let lower = rise lt $min_step
-    if lower
-      set min_step = "$&rise"
+    foreach pause $pauses
+      stop when time = $pause
+    end
+    tran 50p 600n
+
+    let segment = 0
+    while segment < 18
+      let vhalf = mean(v(vdd)) / 2
+      let ticks = length(time)
+      let late = time[1, ticks - 1] gt 120n
+      let vco_hi = v(vco_ck) gt vhalf
+      let out_hi = v(clk_out) gt vhalf
+      let vco_rises = mean(late * ((vco_hi[1, ticks - 1] - vco_hi[0, ticks - 2]) gt 0)) * (ticks - 1)
+      let out_rises = mean(late * ((out_hi[1, ticks - 1] - out_hi[0, ticks - 2]) gt 0)) * (ticks - 1)
+      let enough = (vco_rises gt 9.5) and ((out_rises gt 5.5) or ($point gt 0))
+      if enough
+        break
+      end
+      if time[ticks - 1] gt 599n
+        break
+      end
+      resume
+      let segment = segment + 1
+    end
+    if enough = 0
+      echo "ring stopped or slow at point $point: vco_ck $&vco_rises, clk_out $&out_rises rises after 120 ns"
+      quit
+    end
+
+    meas tran tper trig v(vco_ck) val=$&vhalf td=120n rise=1 targ v(vco_ck) val=$&vhalf td=120n rise=9
+    let f_now = 8 / tper / 1e6
+    if $point = 0
+      let swept = v(flag)[0]
+      if swept lt 0.5
+        set sweep = 0
+      end
+
+      * duty cycle and supply current over four clk_out periods
+      meas tran tstart when v(clk_out)=$&vhalf td=120n rise=1
+      meas tran tstop when v(clk_out)=$&vhalf td=120n rise=5
+      let high = 0
+      foreach k 1 2 3 4
+        meas tran trise when v(clk_out)=$&vhalf td=120n rise=$k
+        meas tran tfall when v(clk_out)=$&vhalf td=$&trise fall=1
+        let high = high + tfall - trise
+      end
+      let duty_pct = 100 * high / (tstop - tstart)
+      meas tran isup avg i(vdd) from=$&tstart to=$&tstop
+      let idd_ua = -isup * 1e6
+      echo "f_mhz = $&f_now"
+      echo "duty_pct = $&duty_pct"
+      echo "idd_ua = $&idd_ua"
+    else
+      echo "f_step$point = $&f_now"
+      let rise = f_now - $f_last
+      let lower = rise lt $min_step
+      if lower
+        set min_step = "$&rise"
+      end
     end
     set f_last = "$&f_now"
   end
+end
+if $sweep = 1
   echo "f_top_mhz = $f_last"
   echo "min_step_mhz = $min_step"
 end

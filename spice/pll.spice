@@ -2,7 +2,8 @@
 .subckt pll ref_in en clk_out vdd vddd vss
 
 * blocks
-xbias en ib_cp ib_vco ib_buf hold vdd vss bias
+xbias run ib_cp ib_vco ib_buf hold_raw vdd vss bias
+xstop en clk_out hold_raw hold run vdd vss stop
 xrefbuf ref_in en ref_ck vdd vss refbuf
 xpfd ref_ck fb_ck hold up upb dn dnb vdd vss pfd
 xcp up upb dn dnb ib_cp ib_buf en vctrl vdd vss cp
@@ -13,6 +14,8 @@ xdiv4 vco_ck hold fb_ck vdd vss div4
 
 * estimated wire loads between blocks
 xw_en en vss cparasitic c=8f          ; pin to four blocks
+xw_run run vss cparasitic c=3f
+xw_hold_raw hold_raw vss cparasitic c=3f
 xw_hold hold vss cparasitic c=15f     ; runs to pfd, ring, dividers
 xw_ref_ck ref_ck vss cparasitic c=5f
 xw_fb_ck fb_ck vss cparasitic c=5f

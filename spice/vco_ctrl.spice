@@ -39,14 +39,14 @@ xr_deg tail_a tail_b vss rppd w=0.5u l=95u b=0              ; 50 kOhm, gm about 
 xmn_a da vctrl tail_a vss sg13_lv_nmos w=4u l=0.5u          ; wide, weak inversion keeps vgs low
 xmn_fa da vfloor tail_a vss sg13_lv_nmos w=4u l=0.5u        ; floor input, matches xmn_a
 xmn_b db node_a tail_b vss sg13_lv_nmos w=4u l=0.5u
-xmp_a da da vdd vdd sg13_lv_pmos w=1u l=1u                  ; long L, low systematic offset
-xmp_b db db vdd vdd sg13_lv_pmos w=1u l=1u
-xmp_ac dn da vdd vdd sg13_lv_pmos w=1u l=1u
-xmn_nd dn dn nd_foot vss sg13_lv_nmos w=1u l=1u
-xmn_no pctl dn no_foot vss sg13_lv_nmos w=1u l=1u           ; unity mirror, pulls pctl down
+xmp_a da da vdd vdd sg13_lv_pmos w=4u l=0.5u                ; wide loads near weak inversion, 0.51 V at slow,
+xmp_b db db vdd vdd sg13_lv_pmos w=4u l=0.5u                ; leave the pair 0.15 V at vctrl = 0.85 V
+xmp_ac dn da vdd vdd sg13_lv_pmos w=4u l=0.5u
+xmn_nd dn dn nd_foot vss sg13_lv_nmos w=1.5u l=1.5u         ; larger area, this mirror led the offset
+xmn_no pctl dn no_foot vss sg13_lv_nmos w=1.5u l=1.5u       ; unity mirror, pulls pctl down
 xmn_ndsw nd_foot holdb vss vss sg13_lv_nmos w=2u l=0.13u    ; foot switches, stack the pull-down while held
 xmn_nosw no_foot holdb vss vss sg13_lv_nmos w=2u l=0.13u
-xmp_bo pctl db vdd vdd sg13_lv_pmos w=1u l=1u               ; unity mirror, pulls pctl up
+xmp_bo pctl db vdd vdd sg13_lv_pmos w=4u l=0.5u             ; unity mirror, pulls pctl up
 xc_comp pctl vss cap_cmim w=13u l=13u                       ; 250 fF, with the ring gates sets the dominant pole
 
 * forced resistor
