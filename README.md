@@ -10,7 +10,8 @@ A clock-multiplier macro for an image sensor that sleeps between frames. It take
                             ^                    |    |                     div2, driver]--clk_out
                             |                  [lpf]  |                          | vco_ck (96 MHz)
                             +------fb_ck-------[div4]-+--------------------------+
- en --[bias: beta multiplier, start-up, supply lockout]--> ib_cp, ib_vco, ib_buf, hold
+ en --[stop]--run--[bias: beta multiplier, start-up, supply lockout]--> ib_cp, ib_vco, ib_buf, hold_raw
+       hold_raw and clk_out --[stop]--> hold (rises only after clk_out falls)
 ```
 
 The ready flag and the lock detector that drives it are not built yet. The VCO core is drawn (doc/vco_core_layout.png) and every bench that holds it simulates its extracted netlist.
@@ -40,6 +41,7 @@ Each block is one hand-written SPICE file under `spice/`, and `spice/pll.spice` 
 | vco_ctrl | An amplifier forces the larger of vctrl and a ratio-set floor across a 47 kOhm rppd through a PMOS that is the mirror reference of the ring's control devices, so the ring runs on a floor current at vctrl = 0; a clamp brings pctl down at once after hold |
 | vco_core | Two current-starved latch cells in a ring, reset into a state with one pending transition, 15 fF MIM on each ring node, four equal buffers, a TSPC divide-by-two with clears and a four-stage clk_out driver. Drawn by `layout/vco_core.py` |
 | div4 | Two TSPC toggle stages with clears |
+| stop | A flip-flop on clk_out's falling edge samples not en, so hold rises only after clk_out falls and the bias and ring keep running until then. Once the bias's own hold has been high for about 200 ns it follows not en without a clock, so a stalled ring cannot keep the macro awake |
 
 doc/design_notes.md keeps the failures met while designing, and doc/design_review.rst the reviews of the plan and of the built design.
 
@@ -95,7 +97,25 @@ The figures below come from `signoff run` inside `bash .ci/run` on a clean clone
 | Nodes more than 0.1 V from a rail, disabled (own) | 0 | 0 | 0 | 0 | extracted | pll_off |
 | Core duty cycle alone, 6.4 uA control (%, own) | 48 to 52 | 49.79 | 49.77 | 49.82 | extracted | vco_core_duty (signoff/vco_core.toml) |
 
-The V-to-I mismatch rows turn each sample's DC control current into a frequency through a straight line fitted to vco_tune (extracted core) and vco_ctrl_offset's nominal current at vctrl = 0.30, 0.35 and 0.40 V at fast and 0.80, 0.85 and 0.90 V at slow. The line's constants sit in the rows' `at` keys and must be fitted again whenever vco_ctrl or the core changes. The slow row misses because vco_ctrl's input pair has almost no headroom at vctrl = 0.85 V at slow, so a few samples lose regulation and throw the spread wide on the high side; it stays in `signoff/pending`, as does the slow mismatch row of the lockout trip, two of whose samples stop on "timestep too small".
+### Changes after commit 5eafb29
+
+Commit 59c65f7 adds the stop block, widens vco_ctrl's loads for input headroom, moves the lockout's mismatch rows to a ramp-only bench (bias_trip) and shortens ring_supply, vco_tune and pll_off. The rows it moves are below, from `signoff sim` runs of one bench at one corner made on that design before the commit (schematic blocks, extracted core). The table above keeps the older figures for every other row.
+
+| Row | Limit | tt | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| Shortest clk_out pulse over nine disable phases (% of period, own) | at least 40 | 43.71 | 43.71 | 45.15 | extracted | disable_pulse |
+| Disables after which clk_out, hold or run is not asleep (own) | 0 | 0 | 0 | 0 | extracted | disable_pulse |
+| vdd when hold falls, 10 mismatch samples (V, own) | 0.82 to 1.03 at slow, 0.67 to 1.03 at fast | | 0.912 to 0.959, 10 of 10 | 0.823 to 0.873, 10 of 10 | schematic | bias_trip |
+| VCO at 0.35 V with V-to-I mismatch, mean + 3 sigma of 30 (MHz, own) | at most 80 at fast | | | 74.60 | extracted line | vco_ctrl_offset |
+| VCO at 0.85 V with V-to-I mismatch, mean - 3 sigma of 30 (MHz, own) | at least 115 at slow | | 120.69 | | extracted line | vco_ctrl_offset |
+| V-to-I amplifier phase margin (deg, own) | at least 45 | 58.5 | 60.4 | 57.0 | schematic | vco_ctrl_loop |
+| Loop phase margin (deg) | at least 45 | 54.4 | 56.1 | 51.3 | extracted | loop_pm |
+| Lock time from enable (us) | at most 6 | 2.84 | | | extracted | pll_lock |
+| Disabled current, analog blocks and stop (nA) | at most 400 at fast | | | 369.9 | extracted | pll_off |
+
+In the pll_off run at fast the stop block takes 13.5 nA and vco_ctrl 60.9 nA, the other blocks as in the share table below.
+
+The V-to-I mismatch rows turn each sample's DC control current into a frequency through a straight line fitted to vco_tune (extracted core) and vco_ctrl_offset's nominal current at vctrl = 0.30, 0.35 and 0.40 V at fast and 0.80, 0.85 and 0.90 V at slow. The line's constants sit in the rows' `at` keys and must be fitted again whenever vco_ctrl or the core changes. The slow row missed (99.8 MHz) until vco_ctrl's loads were widened, because its input pair had almost no headroom at vctrl = 0.85 V at slow.
 
 The disabled current has no lock detector in it yet. Its share by block, from the same pll_off run at fast (ff, 1.32 V, 85 C), which runs a second copy of the top level with one ammeter a block:
 
@@ -125,7 +145,7 @@ doc/lock_tt.png shows vctrl and the 1 us windowed output frequency of that CI ru
 
 The crossings of the ranges (slow_bcs: ss, -40 C, 1.08 V, bcs passives; fast_wcs: ff, 85 C, 1.08 V, wcs passives) are recorded in doc/crossings.md by `make crossings`, failures included. The whole loop locks there in 2.59 and 3.61 us. Every row was met but two: the lockout's mismatch rows, run there with ten samples at each crossing, lost three of their twenty samples to "timestep too small" (the same fault as the slow mismatch row in CI), and the model agreement row has no model yet. That run used commit c3ec346, whose vco_ctrl parked its pull-down foot at vdd in sleep; its ring_supply stopped on "timestep too small" at slow_bcs and was rerun on commit 5eafb29, which is the run recorded. signoff/crossings.toml keeps the lockout and ring-supply cases, which failed there before the lockout was redesigned.
 
-The supply-ramp runs (`make ramps`, doc/ramps.md, commit c3ec346) start the whole macro from 0 V with en tied high. After a 1 us ramp it locks 2.67 us (tt) and 3.80 us (slow) after vdd passes 1.08 V. The 100 us ramps were stopped a third of the way through, because the bench keeps its 50 ps step through the whole ramp, and they stay in `signoff/pending`.
+The supply-ramp runs (`make ramps`, doc/ramps.md) start the whole macro from 0 V with en tied high. After a 1 us ramp (commit c3ec346) it locks 2.67 us (tt) and 3.80 us (slow) after vdd passes 1.08 V. On a 100 us ramp (commit 1a0255e, before the stop block) the loop has locked by the time vdd passes 1.08 V at both corners (figures of 3.2 and 3.3 ns), at a cost of about three hours of one core a corner.
 
 Not built yet, and listed in `signoff/pending`: the lock detector and ready, the real-number model (and with it the model agreement and static phase offset rows), the jitter estimate, the datasheet, the logic fault, the stop that waits for clk_out's next fall after a disable, and the 100 us supply-ramp runs.
 

@@ -118,10 +118,40 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 
 **A comparison in a let line wrote a file.** In the vco_tune sweep, `let lower = rise < $min_step` was read as a redirect from a file named 1e6, and the smallest step stayed at its start value. Fix: `lt` and `gt` in every comparison.
 
-**Timestep too small at the lockout's snap.** In CI on commit 5eafb29, ring_supply at fast stopped at 271 ns and samples 8 and 9 of the ten slow mismatch samples of bias_startup stopped near 88 us, each with "timestep too small", though the same benches had run on the netlists of an hour before. A larger gmin (1e-10) did not help. A 1 TOhm shunt on every node (`.options rshunt=1e12`, 1 pA at 1 V against the lockout's 100 nA) let ring_supply through at every corner and crossing with unchanged figures (0.233 V of margin and a 37.5 MHz floor at fast), and it stays in that bench. In bias_startup the same shunt let all ten slow samples through (0.912 to 0.959 V) but stopped the nominal run at slow_bcs at 134 us, so that bench runs without it and the slow mismatch row stays open. The snap itself needs to be made gentler on the simulator.
+**Timestep too small at the lockout's snap.** In CI on commit 5eafb29, ring_supply at fast stopped at 271 ns and samples 8 and 9 of the ten slow mismatch samples of bias_startup stopped near 88 us, each with "timestep too small", though the same benches had run on the netlists of an hour before. A larger gmin (1e-10) did not help. A 1 TOhm shunt on every node (`.options rshunt=1e12`, 1 pA at 1 V against the lockout's 100 nA) let ring_supply through at every corner and crossing with unchanged figures (0.233 V of margin and a 37.5 MHz floor at fast), and it stays in that bench. In bias_startup the same shunt let all ten slow samples through (0.912 to 0.959 V) but stopped the nominal run at slow_bcs at 134 us, so that bench runs without it. The mismatch rows later moved to a bench of their own (see Bench run time).
 
 **loop_pm took 7 to 9 minutes a corner.** A 2.1 us coarse staircase took 3 minutes and a 1.1 us delay run at 20 ps steps another 3. The ring settles within two periods of a step, and the delay is steady to 1 ps from the second feedback edge. Fix: 80 ns steps measured over their last 60 ns, coarse levels 0.55, 0.35, 0.45 and 0.75 V, and a 227 ns delay run at 50 ps, 1.3 to 1.7 minutes a corner with the same margin within 0.15 degrees.
 
 **The short staircase lost the ring at slow.** With a pulsed enable the bias took about 100 ns and the ring at low current gave its first edge at 188 ns. Fix: the bias runs from the operating point, a bench hold releases the ring at 20 ns, and the staircase starts at 0.55 V.
 
 **vco_ctrl's loop has no net to break.** Its loop gain is taken from the closed-loop ratio T = node_a/vctrl; a broken copy gave 66.9 against 63.8 degrees at tt because breaking drops xmn_b's gate load. Where T at DC leaves 0.9 to 1.02 (the floor input near 0.3 V, the top of the range) the method does not hold, so vco_ctrl_loop covers vctrl from 0.45 to 0.75 V.
+
+## Clock stop
+
+**A latch on clk_out races the divider.** A latch transparent while clk_out is low lets hold through at once when en falls just before clk_out rises, so hold and div2's toggle arrive together and a runt leaves the macro. Fix: a flip-flop on clk_out's falling edge samples not en, so hold rises just after a fall, half a VCO period before div2 can toggle. Its master is clocked two gates after the slave so that the slave has closed first.
+
+**A stalled ring would keep the macro awake.** The bias must keep running until clk_out falls, but a ring that stops while clk_out is high would then never let it sleep. Fix: once hold_raw has been high for about 190 to 250 ns (fast to slow), the master follows not en with no clock, which also makes sleep the only DC state with en low.
+
+**First cut leaked 35.8 nA at fast.** idd_off_analog reached 397.4 nA against 400. At ff and 85 C the lv NMOS off-current rises with L (3.7 nA at 0.3 um against 0.53 nA at 0.13 um for 0.3 um width), and an NMOS gate with vdd across it leaks too. Fix: NMOS at minimum length, PMOS at 0.3 um, and the weak devices made PMOS. The block takes 13.5 nA at fast (pll_off, fast).
+
+**Operating point lost at slow.** With the bias enable taken from the flip-flop instead of the en pin, the operating point of pll_off at slow failed on every node. Fix: three weak pulls toward the sleep state while en is low and a .nodeset of the block's low nodes.
+
+**The first pulse after a wake is the shortest.** In disable_pulse the shortest clk_out pulse, 43.7 to 45.2% of the period, is the first high pulse after each wake and comes from the ring's restart. The pulses at a stop are full width, and with the flip-flop bypassed a stop cuts one to 8.8% (disable_pulse at tt, planted fault stop_bypassed).
+
+## V-to-I amplifier
+
+**Input pair at the top of its range at slow.** At vctrl = 0.85 V at slow the pair's tails sat near 0.40 V and its drains near 0.42 V, since the 1 um by 1 um diode loads took 0.65 V at 3 uA and -40 C. Some mismatch samples lost regulation and vco_high_offset missed with 99.8 MHz against 115 on a one-sided spread. Fix: loads and their mirrors 4 um by 0.5 um near weak inversion (0.51 V, regulation holds to vctrl = 1.0 V at slow), and the NMOS output mirror 1.5 um by 1.5 um, because a threshold-shift sweep showed it gave the largest share of the ring current's spread. Mean less 3 sigma is 120.7 MHz (vco_ctrl_offset at slow, 30 samples, second attempt on the row).
+
+**Large loads cost phase margin.** 8 um by 1 um loads cut the offset sigma to 11.7 mV but put a pole near the amplifier loop's crossover, and vco_ctrl_stability fell to 43.2 degrees at tt. The 4 um by 0.5 um loads give 58.5 degrees.
+
+## Bench run time
+
+**Mismatch samples voided by other runs.** The timestep stops in samples 8 and 9 of the slow lockout set were in bias_startup's falling and forced-core runs, not in the rising ramp that gives the rows' figure. Fix: the mismatch rows run bias_trip, the rising ramp alone, and all 20 samples finish in about 9 s of CPU each (0.912 to 0.959 V at slow, 0.823 to 0.873 V at fast).
+
+**Timestep too small at nodes parked at a rail.** In ring_supply, nodes at a rail with almost no current (en, xbias.enb) stopped the run, at an instant that moved with any change of step or breakpoint. Fix: abstol = 1e-11 beside the 1 TOhm shunt. The lockout ramp keeps its 20 ns step, since 50 ns stalls at the snap at slow.
+
+**Edge counts compared as reals.** A count computed as a mean times a length read two rises as 1.9999, so one bisection point failed at slow. Fix: counts are compared against 1.5.
+
+**ngspice state across runs.** A `stop when time` given before `reset` is dropped as a breakpoint in the past, `delete all` also removes the save list, and vectors made before a tran are gone after it. Fix: reset first, save again after a delete, and carry loop state in set variables.
+
+**Larger step limit for the supply ramps.** A 100 us ramp at the 50 ps step takes about three hours a corner. With a 200 ps or 2 ns limit the 1 us ramp at tt stopped with timestep too small at 1.06 and 0.98 us, so the 100 us ramps were run at 50 ps (doc/ramps.md).
