@@ -170,4 +170,4 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Pytho
 
 ## Run times
 
-The last whole CI (`bash .ci/run` on a clean clone of commit 5374ffe with an empty HOME, 8 cores) exited 0 in 49.5 minutes of wall time and 226 minutes of user time: crossings SIGNOFF PASS, pll SIGNOFF OPEN (every failed row is in `signoff/pending`), vco_core SIGNOFF PASS. That is over the 180 minutes of user time that a 2-core machine allows within its 120-minute limit, so CI time is an open item in `signoff/pending`. Its three pll_lock runs took about 38 minutes of one core each, against 24 to 26 minutes in the run of commit 5eafb29 an hour earlier on the same decks (43.3 minutes wall, 157 minutes user, which failed on the two timestep faults described above). One loop_pm run takes about 1.5 minutes (7 to 9 before its decks were cut down), one ring_supply run about 5 minutes and one vco_tune point 2 to 4 minutes.
+The last whole CI (`bash .ci/run` on a clean clone of commit 59c65f7 with an empty HOME, 8 cores) exited 0 in 33.7 minutes of wall time and 124.2 minutes of user time, under the 180 minutes that a 2-core machine allows within its 120-minute limit: 96 unit tests passed, crossings SIGNOFF PASS, pll SIGNOFF OPEN (35 of 43 rows met, the eight open ones being the model row and the seven lock-detector rows, all in `signoff/pending`; three of three faults caught), vco_core SIGNOFF PASS. Its figures agree with the table of changes above (for example lock time 2.84, 3.82 and 2.05 us, idd_off 369.9 nA at fast, vco_high_offset 120.7 MHz). The previous CI (commit 5374ffe) took 226 minutes of user time. The saving is from bias_trip (one ramp for each mismatch sample instead of five runs), ring_supply and vco_tune runs that stop once they have their edges, and pll_off at a coarser step. A pll_lock run takes 25 to 28 minutes of one core.
