@@ -152,7 +152,7 @@ Held after the loop first locked on the schematic. The landed circuit was read a
      - V-to-I offset takes much of vco_low's margin at fast.
      - M
      - A 30-sample DC run of the ring's control current, turned into frequency through the nominal tuning line of the extracted core.
-     - ``vco_low_offset`` (own): mean plus 3 sigma 74.7 MHz at fast (at most 80). ``vco_high_offset`` (own): mean less 3 sigma 120.7 MHz at slow (at least 115), after vco_ctrl's loads were widened for input headroom (99.8 MHz before). Both with the tuning line refitted to the new amplifier (vco_ctrl_offset, 30 samples).
+     - ``vco_low_offset`` (own): mean plus 3 sigma 74.7 MHz at fast (at most 80). ``vco_high_offset`` (own): mean less 3 sigma 120.7 MHz at slow (at least 115), after vco_ctrl's loads were widened for input headroom (99.8 MHz before). Both from the CI of commit 59c65f7 (vco_ctrl_offset, 30 samples, vco_ctrl on its schematic, tuning line refitted to the extracted core's vco_tune).
    * - 8
      - Pump mismatch was not reported.
      - M
@@ -202,9 +202,9 @@ Held after the loop first locked on the schematic. The landed circuit was read a
      - A disable while clk_out is low gave an extra rising edge.
      - M
      - clk_out idles low, and a new stop block (a flip-flop on clk_out's falling edge) raises hold only after clk_out falls, keeping the bias and ring running until then.
-     - ``disable_min_pulse`` (own, at least 40% of a period over nine disable phases): 43.7, 43.7 and 45.2% (disable_pulse at tt, slow, fast, schematic runs of the block with the extracted core), the shortest pulse being the first after a wake. ``disable_idle`` = 0. The planted fault stop_bypassed gives 8.8%.
+     - ``disable_min_pulse`` (own, at least 40% of a period over nine disable phases): 43.7, 43.7 and 45.2% (disable_pulse at tt, slow and fast in the CI of commit 59c65f7, schematic blocks with the extracted core), the shortest pulse being the first after a wake. ``disable_idle`` = 0. The planted fault stop_bypassed gives 8.8%.
    * - 18
      - Only the pump buffer's stability was a row.
      - M
      - A loop-gain bench for vco_ctrl's amplifier with the ring's gates as load, and a settling figure for the bias after enable.
-     - ``vco_ctrl_stability`` (own): 58.5, 60.4 and 57.0 degrees (after the load change for input headroom; 60.3, 61.5 and 59.5 before) over vctrl 0.45 to 0.75 V (vco_ctrl_loop). ``bias_settle`` (own, at most 300 ns into a 2% band): 121.8, 209.3 and 138.5 ns (bias_enable).
+     - ``vco_ctrl_stability`` (own): 58.5, 60.4 and 57.0 degrees in the CI of commit 59c65f7, after the load change for input headroom (60.3, 61.5 and 59.5 before; schematic) over vctrl 0.45 to 0.75 V (vco_ctrl_loop). ``bias_settle`` (own, at most 300 ns into a 2% band): 121.8, 209.3 and 138.5 ns (bias_enable).
