@@ -4,19 +4,36 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: all tools test unit signoff lock pending clean crossings ramps
+.PHONY: all tools test unit signoff lock pending clean crossings ramps lockdet model-long
 
-all: tools layout
+all: tools layout lockdet
 
 tools:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
+	@command -v yosys >/dev/null || { echo "yosys is missing"; exit 1; }
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT has no ihp-sg13g2"; exit 1; }
 
 # VCO core drawing, rebuilt every time because the script takes a second
 .PHONY: layout
 layout:
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/vco_core.py build/layout/vco_core.gds
+
+# lock detector: gate netlist on the kit's typical Liberty, and its transistor netlist
+# over the kit's stdcell SPICE for the off-current bench
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+lockdet: build/lockdet/lockdet_synth.v build/lockdet/lockdet.spice
+
+build/lockdet/lockdet_synth.v: rtl/lockdet.sv flow/lockdet_synth.tcl
+	@mkdir -p build/lockdet
+	yosys -q -l build/lockdet/yosys.log -c flow/lockdet_synth.tcl
+
+build/lockdet/lockdet.spice: build/lockdet/lockdet_synth.v tools/netlist_spice.py
+	$(PYTHON) tools/netlist_spice.py $< $@ --top lockdet \
+	  --cells-spice $(STDCELL)/spice/sg13g2_stdcell.spice --cells-verilog $(STDCELL)/verilog/sg13g2_stdcell.v \
+	  --rename ready=ready_raw --power vdd_sw --ground vss
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -75,9 +92,9 @@ ramps: all
 	@mkdir -p build/ramps
 	@printf '%s\n' 'include = "signoff/pll.toml"' \
 	  '[[bench]]' 'name = "pll_ramp_1us"' 'command = "python3 tools/pll_lock.py --ramp 1e-6"' \
-	  'cell = ["bias", "refbuf", "pfd", "cp", "lpf", "vco_ctrl", "vco_core", "div4", "stop"]' 'minutes = 60' \
+	  'cell = ["bias", "refbuf", "pfd", "cp", "lpf", "vco_ctrl", "vco_core", "div4", "stop", "lockdet_pwr"]' 'minutes = 60' \
 	  '[[bench]]' 'name = "pll_ramp_100us"' 'command = "python3 tools/pll_lock.py --ramp 100e-6"' \
-	  'cell = ["bias", "refbuf", "pfd", "cp", "lpf", "vco_ctrl", "vco_core", "div4", "stop"]' 'minutes = 300' \
+	  'cell = ["bias", "refbuf", "pfd", "cp", "lpf", "vco_ctrl", "vco_core", "div4", "stop", "lockdet_pwr"]' 'minutes = 300' \
 	  > build/ramps/ramps.toml
 	-for bench in pll_ramp_1us pll_ramp_100us; do \
 	  signoff sim build/ramps/ramps.toml $$bench --corner $(RAMP_CORNERS) --out build/ramps/$$bench \
@@ -86,3 +103,6 @@ ramps: all
 	$(PYTHON) tools/record.py --title "Whole macro from a supply ramp" --command "make ramps" --note $(RECORD_NOTE) \
 	  build/ramps doc/ramps.md pll_ramp_1us pll_ramp_100us
 
+# long record of the real-number model at every corner's committed parameters, outside CI
+model-long:
+	$(PYTHON) tools/model_long.py build/model_long doc/model_long.md

@@ -1,5 +1,5 @@
 pll_lock: whole macro from enable, filter discharged
-* corner, cells, the top level and t_enable, run and ramp, written by tools/pll_lock.py
+* corner, cells, the top level, the detector as logic and t_enable, run and ramp, written by tools/pll_lock.py
 * ramp = 0: settled supply, en rises at t_enable; ramp > 0: supply ramps from 0 V with en tied high
 .include pll_lock.inc
 
@@ -18,14 +18,18 @@ ven en_src 0 pulse(0 {vdd} {t_enable} 1n 1n 1 2)
 ren en_src en {ramp > 0 ? 1e12 : 1k}
 rtie vdd_pin en {ramp > 0 ? 1k : 1e12}
 
-xpll ref_in en clk_out vdd_pin vddd 0 pll
+xpll ref_in en clk_out ready vdd_pin vddd 0 pll
 xload clk_out 0 cparasitic c=100f
+xload_ready ready 0 cparasitic c=100f
 
-.save v(clk_out) v(en) v(vdd) v(xpll.vctrl) i(vidd)
+.save v(clk_out) v(ready) v(en) v(vdd) v(xpll.vctrl) i(vidd)
 .tran 50p {ramp + t_enable + run}
 .control
 set filetype=binary
+* The detector's bridges would lower trtol from 7 to 1 for the whole circuit
+* and slow the run; the analog time-step control stays as without them.
+set xtrtol=7
 run
-write pll_lock.raw v(clk_out) v(en) v(vdd) v(xpll.vctrl) i(vidd)
+write pll_lock.raw v(clk_out) v(ready) v(en) v(vdd) v(xpll.vctrl) i(vidd)
 .endc
 .end

@@ -82,3 +82,48 @@ def test_ramp_at_low_supply_counts_from_its_top():
 def test_negative_ramp_fails(capsys):
     assert pll_lock.main(["--ramp=-1e-6"]) == 1
     assert "negative" in capsys.readouterr().err
+
+
+def with_ready(waves, t_rise, t_fall=None, vdd=1.2):
+    time = waves["time"]
+    ready = np.where(time >= t_rise, vdd, 0.0)
+    if t_fall is not None:
+        ready[time >= t_fall] = 0.0
+    waves["v(ready)"] = ready
+    return waves
+
+
+def test_ready_after_lock():
+    waves = with_ready(waves_of(settling_edges(3.1e-6, 8.1e-6), 0.5, 1e-4), 4.0e-6)
+    results = pll_lock.ready_figures(waves, 1.2, 100e-9, 2.9)
+    assert results["ready_us"] == pytest.approx(3.9, abs=0.001)
+    assert results["ready_after_lock_us"] == pytest.approx(1.0, abs=0.001)
+
+
+def test_ready_before_lock_is_negative():
+    waves = with_ready(waves_of(settling_edges(3.1e-6, 8.1e-6), 0.5, 1e-4), 2.0e-6)
+    results = pll_lock.ready_figures(waves, 1.2, 100e-9, 2.9)
+    assert results["ready_after_lock_us"] == pytest.approx(-1.0, abs=0.001)
+
+
+def test_ready_counts_from_the_start_time():
+    waves = with_ready(waves_of(settling_edges(3.1e-6, 8.1e-6), 0.5, 1e-4), 30e-9, 60e-9)
+    waves["v(ready)"][waves["time"] >= 4.6e-6] = 1.2
+    results = pll_lock.ready_figures(waves, 1.2, 100e-9, 2.9)
+    assert results["ready_us"] == pytest.approx(4.5, abs=0.001)
+
+
+def test_missing_ready_fails():
+    with pytest.raises(MeasureError, match="v\\(ready\\)"):
+        pll_lock.ready_figures(waves_of(settling_edges(3.1e-6, 8.1e-6), 0.5, 1e-4), 1.2, 100e-9, 2.9)
+
+
+def test_ready_that_never_rises_fails():
+    waves = with_ready(waves_of(settling_edges(3.1e-6, 8.1e-6), 0.5, 1e-4), 1.0)
+    with pytest.raises(MeasureError, match="never rises"):
+        pll_lock.ready_figures(waves, 1.2, 100e-9, 2.9)
+
+
+def test_model_only_with_a_ramp_fails(capsys):
+    assert pll_lock.main(["--ramp=1e-6", "--model-only"]) == 1
+    assert "from enable" in capsys.readouterr().err

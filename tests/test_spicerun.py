@@ -75,3 +75,10 @@ def test_every_loop_pm_deck_reads_its_include():
     for bench in ("loop_pm_tune", "loop_pm_pump", "loop_pm_delay", "loop_pm_ac", "pll_lock"):
         with open(os.path.join(spicerun.ROOT, "benches", bench + ".sp")) as handle:
             assert f".include {bench}.inc" in handle.read()
+
+
+def test_a_cosimulation_that_did_not_load_is_an_error():
+    for line in ("lockdet.vvp: Unable to open input file.",
+                 "Instance: a.xpll.xlockdet.alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0."):
+        assert spicerun.ERRORS.search("Circuit: pll_lock\n" + line + "\n")
+    assert not spicerun.ERRORS.search("Reducing trtol to 1 for xspice 'A' devices\n")

@@ -10,7 +10,8 @@ from pllmeas import MeasureError, operating_point_fell_back
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 ERRORS = re.compile(r"^(error|.*\berror:|.*fatal|.*timestep too small|.*singular matrix|.*simulation interrupted|"
-                    r".*no such vector|.*could not find|.*unknown subckt|.*measure.*failed)",
+                    r".*no such vector|.*could not find|.*unknown subckt|.*measure.*failed|"
+                    r".*unable to open input file|.*mismatched xspice/co-simulator)",
                     re.IGNORECASE | re.MULTILINE)
 
 

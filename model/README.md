@@ -1,0 +1,58 @@
+# Real-number model of the PLL
+
+`pll_model` (pll_model.sv) models the whole macro in SystemVerilog with real-valued state, for chip simulation in Icarus. Its ports are the macro's (ref_in, en, clk_out, ready), and ready comes from the lock detector's own RTL (rtl/lockdet.sv), so a chip testbench sees the detector exactly as it is built.
+
+## How it works
+
+The PFD, the pump, the filter, vco_ctrl and the ring are modelled as follows.
+
+| Part | Model |
+|---|---|
+| refbuf | ref_ck is ref_in gated by en, with no delay |
+| PFD | up sets on ref_ck rising and down on fb_ck rising. Once both are set, up stays on for RESET_UP and down for RESET_DN, and input edges inside that time are lost |
+| Pump | ICP_UP while up is on, ICP_DN while down is on, nothing while en is low |
+| Filter | R in series with C1, and C2 on vctrl |
+| vco_ctrl | one pole at CTRL_POLE between vctrl and the ring's control |
+| Ring | vco_ck frequency from the tuning table against the control voltage, linear between points and flat beyond the ends |
+| div2, div4 | clk_out toggles on every vco_ck rise, fb_ck on every other one (the first, third and so on after reset), and fb_ck reaches the PFD LOOP_DELAY after its vco_ck edge |
+| bias, stop | hold falls START_DELAY after en rises, and the first vco_ck edge comes RING_START after that. When en falls, hold rises at the next falling edge of clk_out, or STOP_TIMEOUT after en if clk_out does not fall |
+| lpf switches | the filter is discharged at once when en falls |
+| lockdet_pwr | ready is held low while en is low |
+
+Between events the pump current is constant, so the filter and the pole are advanced in closed form. With q = C1 v1 + C2 vctrl and d = vctrl - v1, q grows linearly and d settles exponentially with time constant R C1 C2 / (C1 + C2), and the pole's output follows in closed form too. The VCO phase is the integral of the tuning table along that trajectory (Simpson's rule on 0.25 ns steps). After every event the next vco_ck edge is predicted from the present state, and the prediction is redone whenever the pump, en or hold changes. Edge times are not rounded to a time step, so the phase does not drift.
+
+An 8 us run from enable takes about 1.5 s in Icarus.
+
+## Parameters
+
+| Parameter | Unit | Source at each corner |
+|---|---|---|
+| ICP_UP, ICP_DN | A | loop_pm_pump at the lock point |
+| R, C1, C2 | ohm, F | the lpf's design values (14 kOhm, 28 pF, 1.0 pF) |
+| CTRL_POLE | Hz | loop_pm_ac, the -3 dB point of vco_ctrl's transfer |
+| LOOP_DELAY | s | loop_pm_delay, vco_ck edge to half the down current |
+| RESET_UP, RESET_DN | s | model_pfd, charge of each pump current with ref_ck and fb_ck aligned, over that current |
+| START_DELAY, RING_START | s | model_start, en to hold falling and hold falling to the first vco_ck rise with vctrl at 0 V |
+| TUNE_POINTS, TUNE_UV, TUNE_HZ | uV, Hz | model_start for 0 V (the floor current), model_tune for seven levels from 0.25 to 0.85 V |
+| STOP_TIMEOUT | s | not measured, 250 ns |
+| LOCK_W, LOCK_K | | the detector's window length and count of good windows (8 and 5) |
+| EDGE_FILE | | a file for clk_out's rising-edge times, none by default |
+
+The tuning table is a packed vector of 32-bit integers, first entry first, because Icarus has no array parameters.
+
+The parameter files pll_params_tt.svh, pll_params_slow.svh and pll_params_fast.svh are written by pll_lock (tools/pll_lock.py) at each corner from the block runs above, and each says on its first line which run made it. Each defines one macro, `PLL_PARAMS_TT` and so on, that holds the parameter list. pll_lock then runs the model from enable with benches/model_lock.sv and measures its lock time exactly as it measures the transistors' (model_lock_time_us and model_error_pct).
+
+## Use
+
+```systemverilog
+`include "pll.svh"
+`include "pll_params_tt.svh"
+
+pll_model #(`PLL_PARAMS_TT) pll (.ref_in(ref_24m), .en(pll_en), .clk_out(clk_48m), .ready(pll_ready));
+```
+
+Compile with `iverilog -g2012 -I model -I rtl chip_tb.sv`. A parameter named after the macro overrides the file's value in Icarus, for example `#(`PLL_PARAMS_TT, .LOCK_W(16))`. The model's own state can be probed hierarchically: `pll.vctrl`, `pll.vc1` and `pll.vring` in volts (updated at every event), and `pll.ref_ck`, `pll.fb_ck` and `pll.hold`.
+
+## Static phase offset
+
+cp_match's post command (tools/spo.py) runs the model at each mismatch sample's pump currents, with every other parameter from the corner's committed file, and prints spo_ps. It is the mean of fb_ck's rising edge less ref_ck's at the PFD over the last 3 us of an 8 us run. It is positive when fb_ck lags ref_ck, which happens when the up current is the smaller one.
