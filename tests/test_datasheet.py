@@ -73,3 +73,17 @@ def test_sheet_without_markers_fails(tmp_path):
     table = tmp_path / "table.md"
     table.write_text(table_text())
     assert datasheet.main([str(table), str(sheet), "--config", CONFIG, "--run", "run"]) == 1
+
+
+def test_tuning_table_is_read_in_volts_and_megahertz():
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+    import plot_tuning
+    text = ("  .TUNE_UV({32'd0, 32'd250000, 32'd850000}), \\\n"
+            "  .TUNE_HZ({32'd20608044, 32'd25938119, 32'd165309581})\n")
+    vctrl, frequency = plot_tuning.tuning_table(text)
+    assert vctrl == [0.0, 0.25, 0.85]
+    assert frequency == pytest.approx([20.608044, 25.938119, 165.309581])
+    with pytest.raises(ValueError):
+        plot_tuning.tuning_table(text.replace(", 32'd850000", ""))
+    with pytest.raises(ValueError):
+        plot_tuning.tuning_table(".TUNE_UV({32'd0, 32'd1})")

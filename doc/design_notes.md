@@ -155,3 +155,49 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 **ngspice state across runs.** A `stop when time` given before `reset` is dropped as a breakpoint in the past, `delete all` also removes the save list, and vectors made before a tran are gone after it. Fix: reset first, save again after a delete, and carry loop state in set variables.
 
 **Larger step limit for the supply ramps.** A 100 us ramp at the 50 ps step takes about three hours a corner. With a 200 ps or 2 ns limit the 1 us ramp at tt stopped with timestep too small at 1.06 and 0.98 us, so the 100 us ramps were run at 50 ps (doc/ramps.md).
+
+## Lock detector
+
+**A clock inverter on every falling-edge flip-flop.** Mapping the ref_ck domain's registers to the Liberty's rising-edge cells put one inverter in front of each, 35 in all. Fix: `opt` after `dfflibmap` merges them into 11.
+
+**ready reported undriven.** Yosys's `check -assert` did not know the Liberty cells' pin directions. Fix: `read_liberty -lib` before the RTL.
+
+**A one-cycle ready pulse after the reference returns.** The ref domain keeps its stale copy of ref_ok for two of its own cycles after a stop. Had the fb domain re-armed on the first reference edge, ready could have pulsed high for a cycle. Fix: the fb domain re-arms on the third edge.
+
+**No slack per corner from the flow.** The stock flow reports only the worst slack over both corners, and this OpenSTA takes scenes, not `-corner`. Fix: a `POST_FINAL_REPORT_TCL` hook calls `sta::worst_slack` for each scene after the final extraction.
+
+**The flow took every core.** By default it used 5.6 minutes of CPU in 98 s. With `NUM_CORES = 1` it runs in about 65 s on one core.
+
+**Reset at time zero in RTL simulation.** The RTL reset acts on hold's rising edge, so a testbench that starts hold at 1 from a declaration gives no edge and the fb domain stays unknown. The gate netlist does not have the problem. Fix: testbenches drive hold by an assignment at time zero.
+
+**A sustained 1% error re-raises ready.** With fb_ck held 1% off, ready falls within 53 reference cycles of the step, but it rose again five times in the next 20 us, because between slips (one per 100 cycles) the windows are exact and 40 cycles cannot see the error. lockdet_bench checks the fall and prints the re-rises. Not changed: the loop itself cannot hold a 1% error, so the case needs a broken ring.
+
+## Detector rail
+
+**lockdet_pwr took over 30 minutes at slow.** A 760 ns transient of the detector's 1,700 devices costs about 1 s of CPU per ns at 0.2 ns steps. Fix: a 280 ns deck in which hold falls 40 ns after en, and the leakage in its own 46 ns bench.
+
+**A thin-oxide header would leak.** A thin-oxide PMOS sized for the same drop would leak about 40 nA at fast. The thick-oxide header leaks 0.94 nA at 100 um, and a 2 pF MIM on vddd_sw holds the rail's droop at clock edges to 56 mV at slow.
+
+**pll_off doubled at slow.** Its share copy held a second detector and took 10 minutes at slow. Fix: the share copy keeps the switch and isolation gate but no detector, because the main copy's vddd current already holds it (4.3 minutes).
+
+**Numeric net names.** Yosys's `_000_` became node `000` in the SPICE netlist. Fix: the converter prefixes numeric names with `n`.
+
+## Real-number model
+
+**Tuning steps too short near the floor.** 60 ns steps could not hold a whole period at the floor current at slow (14 to 16 MHz), and the run failed with "ring does not run at 0.3 V". Fix: levels at or below 0.3 V get long slots, and each window is one and a half periods long.
+
+**Floor knee misplaced.** Linear interpolation between 0 and 0.3 V put the knee too low, and the model ran 35 to 45% fast from 0.2 to 0.6 us at tt. Fix: a 0.25 V level, and the 0 V floor frequency from model_start.
+
+**Ring start delay.** hold falls 74 ns after en at tt, but the first vco_ck edge comes 100 ns after that (180 ns at slow) while the bias and the floor settle. Fix: a RING_START parameter measured by model_start.
+
+**Filter values at the corners.** Slow and fast use the worst- and best-case passives at -40 and 85 C (R is 15.2 kOhm and C1 30.8 pF at slow). With nominal values the model locked 12.5% late at slow. Fix: R, C1 and C2 fitted to loop_pm_ac's impedance at vctrl, which also holds the pump's and follower's capacitance (3.25% at slow).
+
+**Icarus limits.** Icarus has no unpacked array parameters and does not take `$realtobits` as a constant, so the tuning table is packed 32-bit integers (uV and Hz).
+
+**Detector bridges slowed pll_lock.** Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, and pll_lock took about 45 minutes at tt. Fix: `set xtrtol=7` keeps the analog time-step control of the runs without the detector (29 minutes of transistor run at tt).
+
+## Jitter estimate
+
+**Operating point of the held cell.** The ring's balanced DC point starved the cell at slow (2.09 uA against 11.9 uA running), and holding the inputs at the running ring's crossing level failed because the outputs cross about 11 mV above ground. Fix: the inputs are held equal at the level where the cell carries the running ring's current, with a guard that fails a run below 80% of it.
+
+**DC sweep lost at slow.** The sweep of that level fell back to a transient operating point at slow and ran into its 300 s limit, from either end. Fix: a bisection of 14 operating points, 1.8 minutes at slow.

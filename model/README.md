@@ -28,7 +28,7 @@ An 8 us run from enable takes about 1.5 s in Icarus.
 | Parameter | Unit | Source at each corner |
 |---|---|---|
 | ICP_UP, ICP_DN | A | loop_pm_pump at the lock point |
-| R, C1, C2 | ohm, F | the lpf's design values (14 kOhm, 28 pF, 1.0 pF) |
+| R, C1, C2 | ohm, F | fitted to loop_pm_ac's impedance at vctrl, which holds the corner's passives and temperature and the pump's and follower's capacitance (14 kOhm, 28 pF and 1.0 pF by design) |
 | CTRL_POLE | Hz | loop_pm_ac, the -3 dB point of vco_ctrl's transfer |
 | LOOP_DELAY | s | loop_pm_delay, vco_ck edge to half the down current |
 | RESET_UP, RESET_DN | s | model_pfd, charge of each pump current with ref_ck and fb_ck aligned, over that current |
