@@ -156,6 +156,8 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 
 **Larger step limit for the supply ramps.** A 100 us ramp at the 50 ps step takes about three hours a corner. With a 200 ps or 2 ns limit the 1 us ramp at tt stopped with timestep too small at 1.06 and 0.98 us, so the 100 us ramps were run at 50 ps (doc/ramps.md).
 
+**pll_lock timed out in CI.** In the CI of commit eb38780 the machine also ran two supply-ramp runs and other simulations, at a load of about 11 on 8 cores, and pll_lock at every corner reached signoff's 40-minute time-out, as did lockdet_pwr at slow its 20 minutes. Their CPU times alone are about 35 and 14 minutes. Fix: time-outs of 90 and 45 minutes, so that a loaded machine or a 2-core one running two benches at once still finishes.
+
 ## Lock detector
 
 **A clock inverter on every falling-edge flip-flop.** Mapping the ref_ck domain's registers to the Liberty's rising-edge cells put one inverter in front of each, 35 in all. Fix: `opt` after `dfflibmap` merges them into 11.
