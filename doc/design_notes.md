@@ -203,3 +203,13 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 **Operating point of the held cell.** The ring's balanced DC point starved the cell at slow (2.09 uA against 11.9 uA running), and holding the inputs at the running ring's crossing level failed because the outputs cross about 11 mV above ground. Fix: the inputs are held equal at the level where the cell carries the running ring's current, with a guard that fails a run below 80% of it.
 
 **DC sweep lost at slow.** The sweep of that level fell back to a transient operating point at slow and ran into its 300 s limit, from either end. Fix: a bisection of 14 operating points, 1.8 minutes at slow.
+
+**The estimate misses 52 ps, three attempts.** The design gives 69.0, 146.4 and 56.5 ps at tt, slow and fast. We split the integral with temporary prints in tools/jitter.py (jitter bench on commit eb38780): 85 to 88% of the variance lies between 0.3 and 5 MHz, around the loop's crossover (1.30, 0.94 and 1.67 MHz), and at slow the cell's flicker carries 70% of it (122.6 ps of flicker against 80.0 ps of white). A per-device .noise run of the cell at tt puts about 88% of the flicker at 1 MHz in the switching devices (xmn_p, xmn_n, xmp_xn) and only 12% in the control pair, so longer control devices would gain little. Each attempt below is a patch on eb38780, with jitter run at each corner named (jitter and loop_pm benches, the cell on its schematic, the loop from the extracted core).
+
+| Attempt | Change | rms_ps tt / slow / fast | Phase margin tt / slow / fast (deg) | Cost |
+|---|---|---|---|---|
+| 1 | lpf: R 14 to 24 kOhm, C2 1.0 to 0.35 pF | 51.8 / 103.6 / 44.4 | 56.7 / 62.6 / 50.2 | Peaking at fast 3.3 to 5.0 dB, less ripple filtering on vctrl. pll_lock and cp_buffer not run |
+| 2 | Delay cell: switching devices 1u/0.13u to 2u/0.26u, ring MIM 3.1 to 2.6 um | 52.5 / 79.0 / not run | unchanged | vco_low_offset at fast estimated at about 83 MHz against 80, from a ring run on the schematic with 12 fF a node for wiring |
+| 3 | Attempts 1 and 2 together, ring MIM 2.75 um | 40.1 / 57.3 / 36.4 | as attempt 1 | vco_low_offset at fast estimated at about 81 MHz against 80 |
+
+None of them meets the row at slow, so none was adopted. The best, attempt 3, would also need the core redrawn and every bench that holds the extracted core run again, and it already misses vco_low_offset on the estimate. At slow in attempt 3 the white part (46.0 ps) dominates, so the next step is more control current per cell with the ring capacitance scaled to keep the frequency. The estimate also leaves out the filter resistor, which a hand estimate puts at about 7 ps rms at tt, added in quadrature.
