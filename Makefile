@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: all tools test unit signoff lock pending clean crossings ramps lockdet model-long
+.PHONY: all tools test unit signoff lock pending clean crossings ramps lockdet model-long stop-cases
 
 all: tools layout lockdet
 
@@ -102,6 +102,41 @@ ramps: all
 	done
 	$(PYTHON) tools/record.py --title "Whole macro from a supply ramp" --command "make ramps" --note $(RECORD_NOTE) \
 	  build/ramps doc/ramps.md pll_ramp_1us pll_ramp_100us
+
+# clock stop through supply dips and on the ring's floor current, outside CI; two
+# corners run at once
+STOP_JOBS ?= 2
+STOP_DIP_CORNERS := tt,slow,fast
+STOP_FLOOR_CORNERS := tt,slow
+STOP_POST := python3 tools/measure.py stop stop.dat
+
+stop-cases: all
+	@mkdir -p build/stop_cases
+	@printf '%s\n' 'include = "signoff/pll.toml"' \
+	  '[[bench]]' 'name = "stop_dip"' 'deck = "benches/stop_dip.sp"' 'post = "$(STOP_POST) --cases dip"' 'minutes = 40' \
+	  '[[bench]]' 'name = "stop_dip_pending"' 'deck = "benches/stop_dip_pending.sp"' 'post = "$(STOP_POST) --cases dip"' \
+	  'minutes = 60' '# the search for the last clk_out fall ends on a failed measure by design' 'may_fail = ["tfall"]' \
+	  '[[bench]]' 'name = "stop_floor"' 'deck = "benches/stop_floor.sp"' 'post = "$(STOP_POST) --cases en"' 'minutes = 40' \
+	  '[[spec]]' 'name = "dip_min_pulse"' 'figure = "stop_dip.min_pulse_pct"' 'min = 40' 'unit = "%"' \
+	  '[[spec]]' 'name = "dip_restart"' 'figure = "stop_dip.wrong_state"' 'max = 0' \
+	  '[[spec]]' 'name = "dip_lockout"' 'figure = "stop_dip.missed_lockouts"' 'max = 0' \
+	  '[[spec]]' 'name = "dip_phase_coverage"' 'figure = "stop_dip.phase_gap_pct"' 'max = 25' 'unit = "%"' \
+	  '[[spec]]' 'name = "dip_pending_min_pulse"' 'figure = "stop_dip_pending.min_pulse_pct"' 'min = 40' 'unit = "%"' \
+	  '[[spec]]' 'name = "dip_pending_asleep"' 'figure = "stop_dip_pending.wrong_state"' 'max = 0' \
+	  '[[spec]]' 'name = "dip_pending_cases"' 'figure = "stop_dip_pending.pending_stops"' 'min = 4' \
+	  '[[spec]]' 'name = "floor_min_pulse"' 'figure = "stop_floor.min_pulse_pct"' 'min = 40' 'unit = "%"' \
+	  '[[spec]]' 'name = "floor_asleep"' 'figure = "stop_floor.wrong_state"' 'max = 0' \
+	  '[[spec]]' 'name = "floor_late_margin"' 'figure = "stop_floor.late_margin_ns"' 'min = 0' 'unit = "ns"' \
+	  '[[spec]]' 'name = "floor_phase_coverage"' 'figure = "stop_floor.phase_gap_pct"' 'max = 25' 'unit = "%"' \
+	  > build/stop_cases/stop.toml
+	-for bench in stop_dip stop_dip_pending; do \
+	  signoff sim build/stop_cases/stop.toml $$bench --corner $(STOP_DIP_CORNERS) -j $(STOP_JOBS) --out build/stop_cases/$$bench \
+	    > build/stop_cases/$$bench.log 2>&1; \
+	done
+	-signoff sim build/stop_cases/stop.toml stop_floor --corner $(STOP_FLOOR_CORNERS) -j $(STOP_JOBS) --out build/stop_cases/stop_floor \
+	  > build/stop_cases/stop_floor.log 2>&1
+	$(PYTHON) tools/record.py --title "Clock stop through supply dips and on the floor current" --command "make stop-cases" \
+	  --note $(RECORD_NOTE) build/stop_cases doc/stop_cases.md stop_dip stop_dip_pending stop_floor
 
 # long record of the real-number model at every corner's committed parameters, outside CI
 model-long:
