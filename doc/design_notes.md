@@ -138,6 +138,10 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 
 **The first pulse after a wake is the shortest.** In disable_pulse the shortest clk_out pulse, 43.7 to 45.2% of the period, is the first high pulse after each wake and comes from the ring's restart. The pulses at a stop are full width, and with the flip-flop bypassed a stop cuts one to 8.8% (disable_pulse at tt, planted fault stop_bypassed).
 
+**A lockout assertion cuts a clk_out pulse.** hold_raw reaches hold at once, whatever clk_out is doing. In stop_dip the supply falls at 1 V/us through the lockout's trip with en high, and the lockout asserts near 0.74 V (0.71 V at slow) while the ring still runs. When it lands in a high phase, or just before a rise that is already on its way through div2, the clear drops clk_out 2 to 4.5 ns later. The shortest pulse is then 4.67 ns at tt and 3.01 ns at fast, 22.3% and 17.9% of the running period. In stop_dip_pending, where en has fallen just before the lockout, it is 3.36 ns (16.1%) at tt and 2.73 ns (15.9%) at fast. At slow the ring has slowed to periods of 40 to 55 ns by then and the clear takes about 13 ns, so no pulse there was shorter than 44.6%. The macro ends in the right state after every dip at every corner (running with en high, asleep with en low). Not fixed yet. We would add a second falling-edge flip-flop on clk_out that samples hold_raw and drives hold, and keep hold_raw's direct path only behind a timeout of a few ring periods, for a ring that has stalled. run must stay on en's flip-flop alone, because the bias's own enable comes from it and would otherwise never come back. Figures are from commit eb38780 with the stop benches added and no block changed (schematic blocks, extracted VCO core, doc/stop_cases.md).
+
+**Stop on the floor current.** With vctrl at 0 the ring gives clk_out periods of 97.2 ns at tt and 130.3 ns at slow. In stop_floor hold rose through the flip-flop at the first clk_out fall after en in every one of nine phases, at most 89.1 ns (tt) and 116.6 ns (slow) after en, while late rose about 214 and 251 ns after en. The smallest margin was 125.6 and 134.1 ns. The worst phase lies within one step (11 and 15 ns) of the nine that were run, so the margin cannot fall below about 110 ns. A stop takes at most one period plus the master's setup, not one and a half (commit eb38780 with the benches added, schematic blocks, extracted VCO core).
+
 ## V-to-I amplifier
 
 **Input pair at the top of its range at slow.** At vctrl = 0.85 V at slow the pair's tails sat near 0.40 V and its drains near 0.42 V, since the 1 um by 1 um diode loads took 0.65 V at 3 uA and -40 C. Some mismatch samples lost regulation and vco_high_offset missed with 99.8 MHz against 115 on a one-sided spread. Fix: loads and their mirrors 4 um by 0.5 um near weak inversion (0.51 V, regulation holds to vctrl = 1.0 V at slow), and the NMOS output mirror 1.5 um by 1.5 um, because a threshold-shift sweep showed it gave the largest share of the ring current's spread. Mean less 3 sigma is 120.7 MHz (vco_ctrl_offset at slow, 30 samples, second attempt on the row).
