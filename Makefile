@@ -49,9 +49,12 @@ pending:
 # whatever the verdict, and any failed run fails the target
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# one simulation a core that this process may use (nproc follows the CPU affinity)
+JOBS ?= $(shell nproc)
+
 test: all unit
 	@status=0; for config in $(CONFIGS); do \
-	  echo "=== signoff run $$config"; signoff run $$config || status=1; \
+	  echo "=== signoff run $$config"; signoff run -j $(JOBS) $$config || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
