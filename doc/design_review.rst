@@ -24,12 +24,12 @@ First review
      - With en already high, a supply ramp starts both sides of each ring cell together. The symmetric state is stable, no feedback edges arrive and vctrl runs to the rail.
      - S
      - hold = not (en and bias_ok) holds one output of each cell low until the bias is up.
-     - pll_lock starts every run from hold and locks at every corner (2.77, 3.66 and 1.87 us). The runs that lock after a 1 us and a 100 us supply ramp have not been made (pending).
+     - pll_lock starts every run from hold and locks at every corner (2.84, 3.82 and 2.05 us in the CI of commit 57fef3c). After a 1 us supply ramp with en high the macro locks 2.67 us (tt) and 3.84 us (slow) after vdd passes 1.08 V (``make ramps``, commit eb38780). The 100 us ramps locked before vdd reached 1.08 V on commit 1a0255e, before the stop block and the detector, and have not been run again (doc/ramps.md).
    * - 3
      - A TSPC stage with a stopped clock leaves one node floating. Over a long sleep it settles mid-rail and the next gate draws tens of uA against a 1 uA limit.
      - S
      - A clear on every dynamic node of div2 and div4 while hold is high.
-     - ``idd_off`` (561.8 nA at fast without the lock detector) and ``floating_nodes`` (own, 0 at every corner), pll_off from an operating point with en low.
+     - ``idd_off`` (376.2 nA at fast with the lock detector behind its switch, CI of commit 57fef3c) and ``floating_nodes`` (own, 0 at every corner), pll_off from an operating point with en low.
    * - 4
      - The phase margin left out a 15 MHz vco_ctrl pole and the vctrl parasitics, and fell under 45 degrees at 1.35 times the loop gain.
      - S
@@ -49,17 +49,17 @@ First review
      - CI time. Separate loop runs for the model and for faults would need about 108 minutes on two cores.
      - S
      - One 8 us loop run per corner. Faults aim at short benches (bias_enable, loop_pm).
-     - One pll_lock per corner, and faults on bias_enable and loop_pm. Run times are in the README.
+     - One pll_lock per corner, which also runs the real-number model, and faults on short benches (bias_enable, loop_pm, disable_pulse, lockdet_bench). Run times are in the README.
    * - 8
      - The lock detector's sequences (power-up with en high, reference stopped, VCO stalled) can leave ready high.
      - S
      - Reset from hold through a synchroniser in each domain, watchdogs, saturating counters.
-     - Not built yet (lock detector, pending).
+     - ``lockdet_bench`` (36 cases around the real-number model, failures 0): ready stays low from power-up with en high until lock, falls 9.5 fb_ck cycles after the reference stops and 3 reference cycles after the ring stalls. ``lockdet_reset``: no unknown output after reset, RTL and gate netlist. Both in the CI of commit 57fef3c.
    * - 9
      - A count crossing from fb_ck to ref_ck is sampled at the same offset every cycle at lock, inside setup and hold.
      - S
      - Gray-coded count captured on the falling edge of ref_ck through two flip-flops.
-     - Not built yet (lock detector, pending).
+     - ``lockdet_bench`` sweeps the reference-to-feedback offset through zero with no failure, and ``lockdet_flow`` routes the detector with 0 violations and setup and hold slacks of 19.34 and 0.552 ns (slow) and 20.10 and 0.092 ns (fast), stock OpenROAD flow with a 5% derate, CI of commit 57fef3c.
    * - 10
      - A start-up branch switched off by sensing the weak-inversion gate line never turns off.
      - M
@@ -74,7 +74,7 @@ First review
      - The slow-corner lock budget assumed nominal MIM and Icp 0.88, and the lock-time window edge was not stated.
      - M
      - Budget restated. Lock time is the start of the first 1 us window after which every later window is within 500 ppm.
-     - ``lock_time`` at every corner (2.77, 3.66 and 1.87 us), and the tests of the lock-time measurement.
+     - ``lock_time`` at every corner (2.84, 3.82 and 2.05 us, CI of commit 57fef3c), and the tests of the lock-time measurement.
 
 Second review
 -------------
@@ -96,8 +96,8 @@ Second review
    * - 2
      - ready has no stated window, count tolerance or number of good windows, so it can rise before the output is within 500 ppm or come hundreds of microseconds late.
      - S
-     - The lock detector will state them, and its bench will fail if ready rises before the model is within 500 ppm or later than a stated time after lock.
-     - Not built yet (lock detector, pending).
+     - W = 8 reference cycles, a good window has exactly one fb_ck advance in each cycle, and ready rises after K = 5 good windows in a row, chosen on the model. The promise (never before the 500 ppm lock, within 2 us after it) is in the datasheet.
+     - ``lockdet_bench`` fails on either side of the promise: ready rose 1.02 to 1.33 us after the model's lock in every case. ``ready_after_lock`` (own, 0 to 2 us) on the transistor loop with the detector's gate netlist: 1.17, 1.27 and 1.17 us (pll_lock, CI of commit 57fef3c).
    * - 3
      - The bias start-up rows measure the time to 90% of the run's own final current, so a bias that never starts, or sticks at a fraction of its current, can pass on leakage.
      - S
@@ -126,8 +126,8 @@ Held after the loop first locked on the schematic. The landed circuit was read a
    * - 2
      - Disabled current with the lock detector: about 1.3 uA of standard-cell leakage at fast would exceed the whole limit beside 562 nA of analog leakage.
      - S
-     - The detector will run on a switched rail. The analog blocks were cut to 353 nA: pump buffer mirror opened in sleep (183 to 40 nA), vco_ctrl's wide pair parked with nothing across it (146 to 57 nA).
-     - ``idd_off_analog`` (own, at most 400 nA at fast) and the share of each block in the README (pll_off at fast). The detector itself is not built (pending).
+     - The detector runs on a rail switched by a thick-oxide header (lockdet_pwr). The analog blocks were cut to 353 nA: pump buffer mirror opened in sleep (183 to 40 nA), vco_ctrl's wide pair parked with nothing across it (146 to 57 nA).
+     - ``idd_off`` with the detector's stdcell netlist behind its switch: 376.2 nA at fast, of which the analog blocks and the stop take 369.9 nA (``idd_off_analog``, own, at most 400) and the detector with its switch 6.1 nA (pll_off, CI of commit 57fef3c). ``lockdet_switch_leak`` (own): 6.12 nA at fast (lockdet_pwr_leak).
    * - 3
      - The hold-release rows had lower bounds only, from ring supplies that no bench measured.
      - M
@@ -157,7 +157,7 @@ Held after the loop first locked on the schematic. The landed circuit was read a
      - Pump mismatch was not reported.
      - M
      - ``cp_match``, 30 fixed-seed DC samples at vctrl = 0.55 V.
-     - ``pump_mismatch`` (stretch): sigma 1.03%, 3 sigma about the mean -4.08% at tt. The static phase offset waits for the real-number model (pending).
+     - ``pump_mismatch`` (stretch): 3 sigma about the mean -4.44 to +2.53% at tt. ``static_phase_offset`` (stretch): each sample's currents through the real-number model give 97.0 to 122.2 ps at 3 sigma (cp_match, CI of commit 57fef3c).
    * - 9
      - The bias benches loaded ib_cp and ib_buf with small diodes.
      - M
@@ -191,18 +191,18 @@ Held after the loop first locked on the schematic. The landed circuit was read a
    * - 15
      - The lock detector as transistors would make pll_lock 70 to 120 minutes.
      - S
-     - pll_lock will run its synthesised netlist through d_cosim.
-     - Not built yet (pending).
+     - pll_lock runs the detector's synthesised netlist in Icarus through d_cosim, with 150 ps bridges and the Liberty's pin loads.
+     - pll_lock takes about 35 minutes of one core a corner with the detector and the model (CI of commit 57fef3c).
    * - 16
      - Window rule W = 16, K = 3 gave ready up to 2.13 us after lock.
      - M
-     - W = 8, K = 5 to start, chosen on the model.
-     - Not built yet (pending).
+     - W = 8, K = 5, chosen on the model.
+     - ``ready_after_lock`` (own): 1.17, 1.27 and 1.17 us on the transistor loop, and 1.02 to 1.33 us over lockdet_bench's cases on the model.
    * - 17
      - A disable while clk_out is low gave an extra rising edge.
      - M
      - clk_out idles low, and a new stop block (a flip-flop on clk_out's falling edge) raises hold only after clk_out falls, keeping the bias and ring running until then.
-     - ``disable_min_pulse`` (own, at least 40% of a period over nine disable phases): 43.7, 43.7 and 45.2% (disable_pulse at tt, slow and fast in the CI of commit 59c65f7, schematic blocks with the extracted core), the shortest pulse being the first after a wake. ``disable_idle`` = 0. The planted fault stop_bypassed gives 8.8%.
+     - ``disable_min_pulse`` (own, at least 40% of a period over nine disable phases): 43.7, 43.7 and 45.2% (disable_pulse at tt, slow and fast in the CI of commit 59c65f7, schematic blocks with the extracted core), the shortest pulse being the first after a wake. ``disable_idle`` = 0. The planted fault stop_bypassed gives 8.8%. A supply dip through the lockout's trip still cuts a pulse, to 16 to 22% of a period at tt and fast, because hold_raw reaches hold at once (``make stop-cases``, doc/stop_cases.md); the case is pending with a proposed fix.
    * - 18
      - Only the pump buffer's stability was a row.
      - M

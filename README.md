@@ -1,20 +1,45 @@
 # Fast-wake 48 MHz PLL on IHP SG13G2
 
-A clock-multiplier macro for an image sensor that sleeps between frames. It takes a 24 MHz reference and an enable, and gives a 48 MHz clock with a 50% duty cycle within 6 us of enable. A two-cell differential ring runs near 96 MHz inside a divide-by-four loop, and a toggle flip-flop outside the loop makes the 48 MHz output from rising VCO edges alone. While en is low every block is off, the loop filter is discharged and every node sits at a rail.
+A clock-multiplier macro for an image sensor that sleeps between frames. It takes a 24 MHz reference and an enable, gives a 48 MHz clock with a 50% duty cycle within 6 us of enable, and raises ready once its lock detector has seen the loop locked. A two-cell differential ring runs near 96 MHz inside a divide-by-four loop, and a toggle flip-flop outside the loop makes the 48 MHz output from rising VCO edges alone. While en is low every block is off, the loop filter is discharged, the detector's rail is switched off and every node sits at a rail.
 
 ```
- ref_in --[refbuf]--ref_ck--+
-  (50 ohm)   en-gated       |
-                            v
+ ref_in --[refbuf]--ref_ck--+-----------------------------------------+
+  (50 ohm)   en-gated       |                                         v
+                            v                         vddd_sw --> [lockdet]--ready_raw--[lockdet_pwr: isolation]-- ready
                           [pfd]--up/dn-->[cp]--vctrl--+--[vco_ctrl]--pctl--[vco_core: ring, buffers,
                             ^                    |    |                     div2, driver]--clk_out
                             |                  [lpf]  |                          | vco_ck (96 MHz)
-                            +------fb_ck-------[div4]-+--------------------------+
+                            +------fb_ck-------[div4]-+--------------------------+--> fb_ck to lockdet
  en --[stop]--run--[bias: beta multiplier, start-up, supply lockout]--> ib_cp, ib_vco, ib_buf, hold_raw
-       hold_raw and clk_out --[stop]--> hold (rises only after clk_out falls)
+       hold_raw and clk_out --[stop]--> hold (to pfd, ring, dividers, lockdet)
+ vddd --[lockdet_pwr: header switch, on while en]--> vddd_sw
 ```
 
-The ready flag and the lock detector that drives it are not built yet. The VCO core is drawn (doc/vco_core_layout.png) and every bench that holds it simulates its extracted netlist.
+The datasheet, doc/datasheet.md, gives the sequence, ready's rule, every row of the sign-off with its source and the main curves. The VCO core is drawn (doc/vco_core_layout.png) and every bench that holds it simulates its extracted netlist.
+
+## Results
+
+These figures come from `signoff run signoff/pll.toml` inside `bash .ci/run` on a clean clone of commit 57fef3c with an empty HOME. "Extracted core" means the VCO core from its drawn layout (capacitance only) and every other block from its schematic with estimated wire loads, although signoff's own row lines say "on the schematic". The lock detector runs as its synthesised gate netlist in Icarus through d_cosim inside pll_lock, and as the kit's stdcell transistors in pll_off.
+
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| Lock time from enable (us) | at most 6 | 2.84 | 3.82 | 2.05 | extracted core |
+| Error over the last 1 us window of 8 us (ppm) | at most 500 | 0.48 | 0.17 | 4.29 | extracted core |
+| clk_out duty cycle (%) | 48 to 52 | 49.79 | 49.73 | 49.84 | extracted core |
+| Locked supply current (uA) | at most 800 at tt | 169.6 | | | extracted core |
+| ready after lock (us, own) | 0 to 2 | 1.17 | 1.27 | 1.17 | extracted core, detector as gate netlist |
+| Model lock time against the transistors' (%) | at most 20 | 0.01 | 3.25 | 2.04 | real-number model |
+| Disabled supply current, detector included (nA) | at most 1000 at fast | | | 376.2 | extracted core, detector as stdcell transistors |
+| Bias at 90% after enable (ns) | at most 300 | 111.4 | 194.7 | 56.4 | schematic |
+| VCO at vctrl = 0.35 V (MHz) | at most 80 | 46.7 | 35.5 | 63.6 | extracted core |
+| VCO at vctrl = 0.85 V (MHz) | at least 115 | 161.6 | 130.8 | 192.7 | extracted core |
+| Loop phase margin (deg) | at least 45 | 54.4 | 56.1 | 51.3 | loop model on transistor block runs |
+| Jitter, 1 kHz to 20 MHz (ps, stretch) | at most 52 | **69.0** | **146.4** | **56.5** | model estimate from .noise, missed |
+| Static phase offset, 3 sigma of 30 samples (ps, stretch) | reported | 97.0 to 122.2 | | | real-number model on cp_match's samples |
+
+signoff's verdict on that run was SIGNOFF PASS for all three configurations, with the jitter row reported as a missed stretch row.
+
+Every other row is in the datasheet's table. The stretch row for jitter is missed (see Open items).
 
 ## Ports
 
@@ -23,27 +48,51 @@ The ready flag and the lock detector that drives it are not built yet. The VCO c
 | ref_in | in | 24 MHz CMOS reference, 0 to vdd |
 | en | in | Enable, active high, asynchronous |
 | clk_out | out | 48 MHz, drives 100 fF; low while disabled |
+| ready | out | High once the lock detector has seen five good windows of eight reference cycles; low while disabled; drives 100 fF |
 | vdd | supply | 1.08 to 1.32 V, every analog block and divider |
-| vddd | supply | Lock detector supply, tied to vdd on the chip (nothing on it yet) |
+| vddd | supply | Lock detector supply through its header switch, tied to vdd on the chip |
 | vss | supply | Ground |
 
 ## Blocks
 
-Each block is one hand-written SPICE file under `spice/`, and `spice/pll.spice` is the top level with estimated wire loads on the nets between blocks.
+Each analog block is one hand-written SPICE file under `spice/`, and `spice/pll.spice` is the top level with estimated wire loads on the nets between blocks. The lock detector is SystemVerilog.
 
 | Block | Design |
 |---|---|
-| bias | Weak-inversion beta multiplier with rsil, cascoded, with a start-up branch gated by a core-current sense (bias_ok) and a supply lockout that keeps hold high until vdd is above the ring's minimum supply. The lockout's trip rests on device ratios: a PMOS diode, a 1 MOhm rhigh chain and an NMOS diode carry one current, and a comparator of the same unit geometry reads a tap of the chain, so the resistor enters only through a logarithm and the core's current not at all |
+| bias | Weak-inversion beta multiplier with rsil, cascoded, with a start-up branch gated by a core-current sense (bias_ok) and a supply lockout that keeps hold high until vdd is above the ring's minimum supply. The lockout's trip rests on device ratios, so the resistor enters only through a logarithm and the core's current not at all |
 | refbuf | NAND2 with en, then three inverters |
 | pfd | Two static flip-flops with D tied high and an RC-delayed reset, held in reset by hold |
 | cp | Current-switched pump, 10 uA each way, with a unity-gain buffer that holds the dummy node at vctrl; the buffer's mirror opens in sleep |
 | lpf | 14 kOhm rppd with 28 pF cmim in series, 1.0 pF on vctrl, discharge switches while en is low |
-| vco_ctrl | An amplifier forces the larger of vctrl and a ratio-set floor across a 47 kOhm rppd through a PMOS that is the mirror reference of the ring's control devices, so the ring runs on a floor current at vctrl = 0; a clamp brings pctl down at once after hold |
+| vco_ctrl | An amplifier forces the larger of vctrl and a ratio-set floor across a 47 kOhm rppd through a PMOS that is the mirror reference of the ring's control devices, so the ring runs on a floor current at vctrl = 0 |
 | vco_core | Two current-starved latch cells in a ring, reset into a state with one pending transition, 15 fF MIM on each ring node, four equal buffers, a TSPC divide-by-two with clears and a four-stage clk_out driver. Drawn by `layout/vco_core.py` |
 | div4 | Two TSPC toggle stages with clears |
-| stop | A flip-flop on clk_out's falling edge samples not en, so hold rises only after clk_out falls and the bias and ring keep running until then. Once the bias's own hold has been high for about 200 ns it follows not en without a clock, so a stalled ring cannot keep the macro awake |
+| stop | A flip-flop on clk_out's falling edge samples not en, so hold rises only after clk_out falls. Once the bias's own hold has been high for about 200 ns it follows not en without a clock, so a stalled ring cannot keep the macro awake |
+| lockdet | `rtl/lockdet.sv` on sg13g2_stdcell, on the switched rail vddd_sw: windows of W = 8 reference cycles, the fb_ck count crossing as a 4-bit Gray code sampled on ref_ck's falling edge through two flip-flops, ready after K = 5 good windows and dropped on the first bad cycle, reset from hold through a synchroniser in each domain, and a watchdog in each domain. Yosys maps it to 40 flip-flops and 71 gates (`make lockdet`) |
+| lockdet_pwr | A thick-oxide PMOS header (100 um, L = 0.45 um) from vddd to vddd_sw while en is high, 2 pF of MIM on the rail, a pull-down while en is low, and an isolation NAND on the always-on supply that holds ready low with no crowbar path while the rail is down |
 
 doc/design_notes.md keeps the failures met while designing, and doc/design_review.rst the reviews of the plan and of the built design.
+
+## Lock detector
+
+The detector's checks run in Icarus and in the kit's stock OpenROAD flow, all in CI.
+
+| Check | Figure | Bench |
+|---|---|---|
+| Self-checking bench around the model: 36 cases (normal lock at the three corners' parameters with hold's release swept across a window, power-up with en high, reference stopped, VCO stalled, fb_ck 1% off, en toggled during acquisition, the reference-to-feedback offset swept through zero) | 0 failures; ready 1.02 to 1.33 us after lock | lockdet_bench (Icarus, RTL) |
+| Unknown outputs after reset, RTL and gate netlist | 0 | lockdet_reset (Icarus) |
+| Routing violations, stock flow, slow and fast with a 5% derate | 0 | lockdet_flow |
+| Setup and hold slack, slow | 19.34 and 0.552 ns | lockdet_flow |
+| Setup and hold slack, fast | 20.10 and 0.092 ns | lockdet_flow |
+| Header drop at the detector's peak current, slow | 6.28 mV | lockdet_pwr (stdcell transistors) |
+| vddd_sw up after en, slow | 8.8 ns | lockdet_pwr |
+| Switch and isolation leakage with en low, fast | 6.12 nA | lockdet_pwr_leak |
+
+The planted fault lockdet_window_not_cleared (a patch that keeps the good-window counter from clearing on a bad window) fails lockdet_bench.
+
+## Real-number model
+
+`model/pll_model.sv` models the whole macro for chip simulation, with ready from the detector's own RTL. model/README.md gives its equations, and model/pll_params_tt.svh, _slow and _fast hold each corner's parameters. pll_lock measures every parameter from block runs at its corner inside the same command bench, writes the parameter file into its run folder, runs the model and compares the model's lock time with the transistors' (model_error_pct). The committed parameter files are copies from the pll_lock runs named on their first lines. `make model-long` runs the model for 200 us at every corner with the reference's phase stepped and en toggled (doc/model_long.md).
 
 ## VCO core layout
 
@@ -56,110 +105,73 @@ doc/design_notes.md keeps the failures met while designing, and doc/design_revie
 | Extracted wiring on ring1p, ring1n, ring2p, ring2n | 11.3, 11.8, 12.4, 11.3 fF |
 | MIM on each ring node | 15 fF (3.1 x 3.1 um), chosen with the drawn wiring |
 
-The wiring figures are from `signoff run signoff/vco_core.toml` and its extracted netlist. The MIM was cut from 25 fF so that the extracted core keeps the schematic's tuning curve (vco_tune at tt: 46.4 and 162.1 MHz at 0.35 and 0.85 V, extracted, against 45.6 and 162.7 on the schematic with 25 fF).
+The wiring figures are from `signoff run signoff/vco_core.toml` and its extracted netlist. The MIM was cut from 25 fF so that the extracted core keeps the schematic's tuning curve.
 
-## Results
+## Disabled current and loop figures
 
-The figures below come from `signoff run` inside `bash .ci/run` on a clean clone of commit 5eafb29 with an empty HOME, on this machine. Source says which netlist: "extracted" rows hold the VCO core from its drawn layout (capacitance only) and every other block from its schematic with estimated wire loads; "schematic" rows hold no VCO core or run it on the schematic blocks alone. signoff's own row lines say "on the schematic" for both. The ring_supply figure at fast is from the same bench rerun with a 1 TOhm node shunt (see below), which moved none of its figures at the other corners.
-
-| Row | Limit | tt | slow | fast | Source | Bench |
-|---|---|---|---|---|---|---|
-| Lock time from enable (us) | at most 6 | 2.84 | 3.86 | 2.05 | extracted | pll_lock |
-| Error over the last 1 us window (ppm) | at most 500 | 0.37 | 0.95 | 5.75 | extracted | pll_lock |
-| clk_out duty cycle (%) | 48 to 52 | 49.80 | 49.74 | 49.84 | extracted | pll_lock |
-| Locked supply current (uA) | at most 800 at tt | 166.4 | | | extracted | pll_lock |
-| Bias at 90% after enable (ns) | at most 300 | 111.4 | 194.7 | 56.4 | schematic | bias_enable |
-| Bias within 2% for good after enable (ns, own) | at most 300 | 121.8 | 209.3 | 138.5 | schematic | bias_enable |
-| Bias at 90% after vdd passes 1.08 V, 1 us ramp (ns) | at most 300 | 0 | 26.9 | 0 | schematic | bias_ramp |
-| Same on a 100 us ramp (ns) | at most 300 | 0 | 0 | 0 | schematic | bias_startup |
-| Start-up branch residue (%, own) | at most 1 | 0.0002 | 0.0000 | 0.015 | schematic | bias_enable |
-| vdd when hold falls, 100 us ramp (V, own) | at most 1.03 | 0.871 | 0.935 | 0.846 | schematic | bias_startup |
-| Same, 10 mismatch samples (V, own) | 0.82 to 1.03 at slow, 0.67 to 1.03 at fast | | **8 of 10 ran**, 0.923 to 0.959 | 0.823 to 0.873 | schematic | bias_startup |
-| Trip shift with the core at zero or a tenth (mV, own) | at most 10 | 0.06 | 0.18 | 0.16 | schematic | bias_startup |
-| hold falls with en rising inside the hysteresis band (own) | 0 | 0 | 0 | 0 | schematic | bias_startup |
-| Release less the ring's minimum supply (V, own) | at least 0.05 | 0.258 | 0.173 | 0.233 | extracted | ring_supply |
-| Ring at vctrl = 0 on its floor current (MHz, own) | at least 1 | 20.7 | 16.1 | 37.5 | extracted | ring_supply |
-| VCO at vctrl = 0.35 V (MHz) | at most 80 | 46.4 | 35.4 | 63.8 | extracted | vco_tune |
-| VCO at vctrl = 0.85 V (MHz) | at least 115 | 162.1 | 130.9 | 192.9 | extracted | vco_tune |
-| Smallest rise from 0.85 V to vdd, five points (MHz, own) | above 0 | 4.41 | 1.65 | 9.40 | extracted | vco_tune |
-| VCO at 0.35 V with V-to-I mismatch, mean + 3 sigma of 30 (MHz, own) | at most 80 at fast | | | 74.7 | extracted line | vco_ctrl_offset |
-| VCO at 0.85 V with V-to-I mismatch, mean - 3 sigma of 30 (MHz, own) | at least 115 at slow | | **99.8, missed** | | extracted line | vco_ctrl_offset |
-| Loop phase margin (deg) | at least 45 | 54.3 | 56.0 | 51.1 | extracted | loop_pm |
-| Pump up current at the lock point +/- 0.2 V, worse side (%, own) | at least 90 | 99.2 | 97.7 | 99.6 | schematic | loop_pm |
-| Pump down current at the lock point +/- 0.2 V, worse side (%, own) | at least 90 | 96.2 | 99.2 | 96.0 | schematic | loop_pm |
-| Pump buffer phase margin, lock points (deg) | at least 45 | 75.1 | 69.3 | 74.5 | schematic | cp_buffer |
-| Same, worst over vctrl 0.25 to 0.85 V (deg, own) | at least 45 | 75.0 | 69.3 | 74.5 | schematic | cp_buffer |
-| Dummy node against vctrl, 0.45 to 0.65 V (mV, own) | at most 25 | 11.6 | 4.4 | 19.7 | schematic | cp_buffer |
-| V-to-I amplifier phase margin, vctrl 0.45 to 0.75 V (deg, own) | at least 45 | 60.3 | 61.4 | 59.4 | schematic | vco_ctrl_loop |
-| Pump up/down mismatch, 3 sigma about the mean of 30 (%, stretch) | reported | -4.44 to +2.53 | | | schematic | cp_match |
-| Disabled supply current (nA) | at most 1000 at fast | | | 353.3 | extracted | pll_off |
-| Same, analog blocks alone (nA, own) | at most 400 at fast | | | 353.3 | extracted | pll_off |
-| Nodes more than 0.1 V from a rail, disabled (own) | 0 | 0 | 0 | 0 | extracted | pll_off |
-| Core duty cycle alone, 6.4 uA control (%, own) | 48 to 52 | 49.79 | 49.77 | 49.82 | extracted | vco_core_duty (signoff/vco_core.toml) |
-
-### Changes after commit 5eafb29
-
-Commit 59c65f7 adds the stop block, widens vco_ctrl's loads for input headroom, moves the lockout's mismatch rows to a ramp-only bench (bias_trip) and shortens ring_supply, vco_tune and pll_off. The rows it moves are below, from `signoff sim` runs of one bench at one corner made on that design before the commit (schematic blocks, extracted core). The table above keeps the older figures for every other row.
-
-| Row | Limit | tt | slow | fast | Source | Bench |
-|---|---|---|---|---|---|---|
-| Shortest clk_out pulse over nine disable phases (% of period, own) | at least 40 | 43.71 | 43.71 | 45.15 | extracted | disable_pulse |
-| Disables after which clk_out, hold or run is not asleep (own) | 0 | 0 | 0 | 0 | extracted | disable_pulse |
-| vdd when hold falls, 10 mismatch samples (V, own) | 0.82 to 1.03 at slow, 0.67 to 1.03 at fast | | 0.912 to 0.959, 10 of 10 | 0.823 to 0.873, 10 of 10 | schematic | bias_trip |
-| VCO at 0.35 V with V-to-I mismatch, mean + 3 sigma of 30 (MHz, own) | at most 80 at fast | | | 74.60 | extracted line | vco_ctrl_offset |
-| VCO at 0.85 V with V-to-I mismatch, mean - 3 sigma of 30 (MHz, own) | at least 115 at slow | | 120.69 | | extracted line | vco_ctrl_offset |
-| V-to-I amplifier phase margin (deg, own) | at least 45 | 58.5 | 60.4 | 57.0 | schematic | vco_ctrl_loop |
-| Loop phase margin (deg) | at least 45 | 54.4 | 56.1 | 51.3 | extracted | loop_pm |
-| Lock time from enable (us) | at most 6 | 2.84 | | | extracted | pll_lock |
-| Disabled current, analog blocks and stop (nA) | at most 400 at fast | | | 369.9 | extracted | pll_off |
-
-In the pll_off run at fast the stop block takes 13.5 nA and vco_ctrl 60.9 nA, the other blocks as in the share table below.
-
-The V-to-I mismatch rows turn each sample's DC control current into a frequency through a straight line fitted to vco_tune (extracted core) and vco_ctrl_offset's nominal current at vctrl = 0.30, 0.35 and 0.40 V at fast and 0.80, 0.85 and 0.90 V at slow. The line's constants sit in the rows' `at` keys and must be fitted again whenever vco_ctrl or the core changes. The slow row missed (99.8 MHz) until vco_ctrl's loads were widened, because its input pair had almost no headroom at vctrl = 0.85 V at slow.
-
-The disabled current has no lock detector in it yet. Its share by block, from the same pll_off run at fast (ff, 1.32 V, 85 C), which runs a second copy of the top level with one ammeter a block:
+pll_off runs a second copy of the top level with one ammeter a block. Its share of the disabled current at fast (ff, 1.32 V, 85 C), in the CI of commit 57fef3c, with the detector's stdcell transistors behind its switch:
 
 | Block | nA |
 |---|---|
-| bias | 38.3 |
+| bias | 37.7 |
+| stop | 13.5 |
 | refbuf | 43.5 |
 | pfd | 58.7 |
 | cp | 39.6 |
 | lpf | 3.2 |
-| vco_ctrl | 57.2 |
+| vco_ctrl | 60.9 |
 | vco_core | 91.6 |
 | div4 | 21.2 |
-| Sum | 353.3 |
+| lockdet_pwr (switch and isolation) | 5.1 |
+| lockdet (from vddd, rail off) | 0.9 |
+| Sum | 376.0 |
 
-loop_pm also gives the loop parameters it uses (extracted core):
+loop_pm gives the loop parameters that the phase margin and the loop plot use (same CI, extracted core):
 
 | Loop figure | tt | slow | fast |
 |---|---|---|---|
-| Lock point vctrl (V) | 0.548 | 0.646 | 0.463 |
-| Kvco at vco_ck (MHz/V) | 231 | 184 | 277 |
+| Lock point vctrl (V) | 0.549 | 0.651 | 0.466 |
+| Kvco at vco_ck (MHz/V) | 232 | 180 | 279 |
 | Pump up / down (uA) | 10.12 / 10.21 | 8.51 / 8.50 | 11.99 / 11.89 |
-| Crossover (MHz) | 1.30 | 0.95 | 1.65 |
-| vco_ctrl pole (MHz) | 66 | 79 | 58 |
+| Loop delay (ns) | 0.63 | 1.02 | 0.46 |
+| vco_ctrl pole (MHz) | 72 | 83 | 63 |
+| Crossover (MHz) | 1.30 | 0.94 | 1.67 |
+| Phase margin (deg) | 54.4 | 56.1 | 51.3 |
 
-doc/lock_tt.png shows vctrl and the 1 us windowed output frequency of that CI run's pll_lock at tt (extracted core), drawn by `tools/plot_lock.py`.
+doc/loop_gain.png plots the open-loop gain and phase at the three corners.
 
-The crossings of the ranges (slow_bcs: ss, -40 C, 1.08 V, bcs passives; fast_wcs: ff, 85 C, 1.08 V, wcs passives) are recorded in doc/crossings.md by `make crossings`, failures included. The whole loop locks there in 2.59 and 3.61 us. Every row was met but two: the lockout's mismatch rows, run there with ten samples at each crossing, lost three of their twenty samples to "timestep too small" (the same fault as the slow mismatch row in CI), and the model agreement row has no model yet. That run used commit c3ec346, whose vco_ctrl parked its pull-down foot at vdd in sleep; its ring_supply stopped on "timestep too small" at slow_bcs and was rerun on commit 5eafb29, which is the run recorded. signoff/crossings.toml keeps the lockout and ring-supply cases, which failed there before the lockout was redesigned.
+## Runs outside CI
 
-The supply-ramp runs (`make ramps`, doc/ramps.md) start the whole macro from 0 V with en tied high. After a 1 us ramp (commit c3ec346) it locks 2.67 us (tt) and 3.80 us (slow) after vdd passes 1.08 V. On a 100 us ramp (commit 1a0255e, before the stop block) the loop has locked by the time vdd passes 1.08 V at both corners (figures of 3.2 and 3.3 ns), at a cost of about three hours of one core a corner.
+`make crossings` runs every block's shortest bench and pll_lock at the two crossings of the ranges (slow_bcs: ss, -40 C, 1.08 V, bcs passives; fast_wcs: ff, 85 C, 1.08 V, wcs passives), failures included, into doc/crossings.md. That record is from commit 5eafb29, before the stop block and the lock detector; the whole loop locked there in 2.59 and 3.61 us. signoff/crossings.toml keeps in CI the lockout and ring-supply cases, which failed there before the lockout was redesigned.
 
-Not built yet, and listed in `signoff/pending`: the lock detector and ready, the real-number model (and with it the model agreement and static phase offset rows), the jitter estimate, the datasheet, the logic fault, the stop that waits for clk_out's next fall after a disable, and the 100 us supply-ramp runs.
+`make ramps` starts the whole macro from 0 V with en tied high, after a 1 us and a 100 us supply ramp, at tt and slow (doc/ramps.md). After a 1 us ramp (commit eb38780) it locks 2.67 us (tt) and 3.84 us (slow) after vdd passes 1.08 V, and ready rises 1.21 and 1.06 us after lock (doc/ramp_tt.png). The 100 us ramps ran on commit 1a0255e, before the stop block and the detector, and had locked by the time vdd passed 1.08 V at both corners, at a cost of about three hours of one core a corner. They have not been run again.
+
+`make stop-cases` takes the blocks as disable_pulse does and runs the clock stop through supply dips below the lockout's trip (with en high, and with en dropped just before the lockout asserts) and with the ring on its floor current (doc/stop_cases.md, schematic blocks, extracted core). The macro ends running or asleep as it should after every dip, and on the floor current hold always rises through the flip-flop, at least 125.6 ns (tt) and 134.1 ns (slow) ahead of the stop's timeout. The lockout cuts clk_out pulses, though: hold_raw reaches hold at once, and a pulse in progress ends 2 to 4.5 ns later, down to 16.1% of the period at tt and 15.9% at fast. That case stays in `signoff/pending` with the proposed fix.
+
+`make model-long` writes doc/model_long.md from the model alone.
+
+## Open items
+
+`signoff/pending` lists what is not met or not built, and CI prints it:
+
+| Key | What is open |
+|---|---|
+| jitter_estimate | The stretch row for jitter (at most 52 ps) is missed: the model estimate from .noise gives 69.0, 146.4 and 56.5 ps at tt, slow and fast. Three attempts are recorded in doc/design_notes.md; the best (a wider loop and larger switching devices together) gave 40.1, 57.3 and 36.4 ps on the schematic cell, still missing at slow, and was not adopted |
+| stop_cases | The supply lockout's direct path to hold cuts a clk_out pulse to 16 to 22% of a period at tt and fast when the supply dips below the trip (make stop-cases) |
+| tool_row_wording | tool: signoff's row lines say "on the schematic" for rows whose figures come from the extracted core or the real-number model. The datasheet's Source column gives the netlist or model of each row |
 
 ## Building and testing
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen (run by signoff for LVS and extraction), Python 3 with numpy, pytest and matplotlib, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen (run by signoff for LVS and extraction), Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make` | Checks that the tools and the kit are there and draws the VCO core (`make layout`) |
-| `make test` | The pytest tests of the measurement code, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`; fails if any run fails |
-| `make lock` | Runs pll_lock at typical and plots vctrl and the windowed output frequency to doc/lock_tt.png |
-| `make crossings` | Every block's shortest bench and pll_lock at the two crossings of the ranges, recorded in doc/crossings.md (outside CI) |
-| `make ramps` | The whole macro from a 1 us and a 100 us supply ramp with en high, at tt and slow, recorded in doc/ramps.md (outside CI) |
+| `make` | Checks that the tools and the kit are there, draws the VCO core (`make layout`) and synthesises the lock detector with its transistor netlist (`make lockdet`) |
+| `make test` | The pytest tests of the project's measurement code, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`; fails if any run fails |
+| `make lock` | Runs pll_lock at typical and plots it to doc/lock_tt.png |
+| `make crossings` | Shortest benches and pll_lock at the crossings of the ranges, into doc/crossings.md (outside CI) |
+| `make ramps` | The whole macro from a 1 us and a 100 us supply ramp with en high, into doc/ramps.md (outside CI) |
+| `make model-long` | The model's 200 us record, into doc/model_long.md (outside CI) |
 | `bash .ci/run` | Installs what the checks use and runs `make test` |
 
 | Configuration | Kind | What it judges |
@@ -170,4 +182,4 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Pytho
 
 ## Run times
 
-The last whole CI (`bash .ci/run` on a clean clone of commit 59c65f7 with an empty HOME, 8 cores) exited 0 in 33.7 minutes of wall time and 124.2 minutes of user time, under the 180 minutes that a 2-core machine allows within its 120-minute limit: 96 unit tests passed, crossings SIGNOFF PASS, pll SIGNOFF OPEN (35 of 43 rows met, the eight open ones being the model row and the seven lock-detector rows, all in `signoff/pending`; three of three faults caught), vco_core SIGNOFF PASS. Its figures agree with the table of changes above (for example lock time 2.84, 3.82 and 2.05 us, idd_off 369.9 nA at fast, vco_high_offset 120.7 MHz). The previous CI (commit 5374ffe) took 226 minutes of user time. The saving is from bias_trip (one ramp for each mismatch sample instead of five runs), ring_supply and vco_tune runs that stop once they have their edges, and pll_off at a coarser step. A pll_lock run takes 25 to 28 minutes of one core.
+The whole CI of commit 57fef3c (`bash .ci/run` on a clean clone with an empty HOME, on this machine's 8 cores with eight simulations at once) exited 0 in 47.1 minutes of wall time and 202.2 minutes of user time: 219 unit tests passed, crossings SIGNOFF PASS, pll SIGNOFF PASS (50 of 50 rows, jitter reported as a missed stretch row, four of four faults caught), vco_core SIGNOFF PASS. That user time is above the 180 minutes that a 2-core machine has within its 120-minute limit. Most of it is pll_lock, whose 8 us transistor run took 34 to 37 minutes a corner there, against about 25 minutes with only two simulations on the machine (a 1.6 us run took 5.0 minutes of one core alone, and the same run with the detector replaced by a resistor 4.9 minutes, so the co-simulated detector costs little). The other large benches were lockdet_pwr (14 minutes at slow), vco_tune (10 minutes for all corners), disable_pulse, jitter and pll_off (8 to 9 minutes each).

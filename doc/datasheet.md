@@ -30,7 +30,7 @@ A two-cell differential ring runs near 96 MHz inside a divide-by-four charge-pum
 | vco_ctrl | Forces vctrl across a 47 kOhm rppd into the ring's control mirror, with a floor current so the ring runs at vctrl = 0 |
 | vco_core | Two current-starved latch cells, buffers, the divide-by-two and the clk_out driver (drawn, simulated extracted) |
 | div4 | Two TSPC toggle stages, fb_ck = vco_ck / 4 |
-| lockdet | Lock detector, 40 flip-flops and 72 gates of sg13g2_stdcell on the switched rail vddd_sw |
+| lockdet | Lock detector, 40 flip-flops and 71 gates of sg13g2_stdcell on the switched rail vddd_sw |
 | lockdet_pwr | Thick-oxide header switch, rail pull-down and the always-on isolation gate for ready |
 
 ## Ports
@@ -80,7 +80,7 @@ The lock detector counts in windows of W = 8 reference cycles. fb_ck drives a 4-
 | ref_in stops | falls within 9.5 fb_ck cycles (fb_ck-domain watchdog); rises again 47 to 49 cycles after the reference returns |
 | fb_ck 1% off | falls within 53 reference cycles |
 
-The promise is that ready never rises before clk_out is within 500 ppm of 48 MHz (the lock time's definition) and always rises within 2 us after it. lockdet_bench checks it on the real-number model at each corner's parameters, with hold's release swept across one window, from power-up with en high and with en toggled during acquisition: ready rose 1.02 to 1.33 us after lock in every case (RTL around the model, failures = 0). pll_lock checks it on the transistor loop with the detector's synthesised netlist as logic: READY_TRANSISTORS.
+The promise is that ready never rises before clk_out is within 500 ppm of 48 MHz (the lock time's definition) and always rises within 2 us after it. lockdet_bench checks it on the real-number model at each corner's parameters, with hold's release swept across one window, from power-up with en high and with en toggled during acquisition: ready rose 1.02 to 1.33 us after lock in every case (RTL around the model, failures = 0). pll_lock checks it on the transistor loop with the detector's synthesised netlist as logic: ready rose 1.167, 1.271 and 1.167 us after lock at tt, slow and fast (ready_after_lock, CI of commit 57fef3c, schematic blocks with the extracted core).
 
 ready follows frequency, not phase. In the model's long record (doc/model_long.md) it stayed high through a quarter- and a half-period step of the reference, although clk_out left 500 ppm for 1 to 1.4 us, and it dropped on a three-quarter step only at tt and slow. With fb_ck held 1% off (a broken ring, which the loop itself cannot produce) it falls, but rises again for a while between cycle slips, because 40 cycles cannot see one slip in 100.
 
@@ -89,11 +89,94 @@ ready follows frequency, not phase. In the model's long record (doc/model_long.m
 The table is written by `tools/datasheet.py` from the `spec/table.md` of a `signoff run signoff/pll.toml`, and its Source column says which netlist each figure comes from. "schematic, extracted core" rows hold the VCO core from its drawn layout (capacitance only) and every other block from its schematic with estimated wire loads. signoff's own status lines say "on the schematic" for both.
 
 <!-- results: written by tools/datasheet.py, do not edit by hand -->
+
+From the CI of commit 57fef3c (`bash .ci/run` on a clean clone with an empty HOME, SIGNOFF PASS).
+
+| Row | Parameter | Limit | Worst | Unit | Where | Range | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| locks_tt | Whole loop locked at typical: 48 MHz error over the last 1 us window of the 8 us run (transistors) | at most 500 | 0.4763 | ppm | tt | 0.4763 to 0.4763 | schematic, extracted core | met |
+| locks | Whole loop locked: 48 MHz error over the last 1 us window of the 8 us run (transistors) | at most 500 | 4.288 | ppm | fast | 0.1694 to 4.288 | schematic, extracted core | met |
+| lock_time | Lock time from enable, filter discharged; output within 500 ppm over every later 1 us window (transistors, 8 us run) | at most 6 | 3.8196 | us | slow | 2.0484 to 3.8196 | schematic, extracted core | met |
+| duty | Output duty cycle at 48 MHz into 100 fF (extracted VCO core and divider once drawn) | at least 48, at most 52 | 49.73 | % | slow | 49.73 to 49.839 | schematic, extracted core | met |
+| idd_locked | Locked supply current, lock detector excluded (transistors) | at most 800 | 169.58 | uA | tt | 169.58 to 169.58 | schematic, extracted core | met |
+| bias_enable | Bias current at 90% of final after enable, supply settled (transistors) | at most 300 | 194.69 | ns | slow | 56.381 to 194.69 | schematic | met |
+| bias_ramp | Bias current at 90% of final after the supply passes 1.08 V on a 1 us ramp, enable high (transistors) | at most 300 | 26.949 | ns | slow | 0 to 26.949 | schematic | met |
+| bias_startup | Start-up of the self-biased reference on a 100 us supply ramp from a discharged state: 90% of final within 300 ns of the supply passing 1.08 V (transistors) | at most 300 | 0 | ns | tt | 0 to 0 | schematic | met |
+| vco_low | VCO frequency with the control node held at 0.35 V (extracted VCO core once drawn) | at most 80 | 63.555 | MHz | fast vctrl=0.35 | 35.515 to 63.555 | schematic, extracted core | met |
+| vco_high | VCO frequency with the control node held at 0.85 V (extracted VCO core once drawn) | at least 115 | 130.81 | MHz | slow vctrl=0.85 | 130.81 to 192.71 | schematic, extracted core | met |
+| phase_margin | Loop phase margin with the PFD's half-reference-period delay; Kvco and pump current from transistors (loop model) | at least 45 | 51.254 | deg | fast | 51.254 to 56.072 | loop model, transistor block runs | met |
+| pump_buffer_stability | Phase margin of the pump's unity-gain buffer with its load (transistors) | at least 45 | 69.308 | deg | slow | 69.308 to 75.062 | schematic | met |
+| idd_off | Disabled supply current, lock detector included, reference running (transistors) | at most 1000 | 376.18 | nA | fast | 376.18 to 376.18 | schematic, extracted core | met |
+| pump_mismatch | Pump up/down current mismatch at the lock point, 3 sigma of 30 mismatch samples (transistors); reported | no limit | -4.4376 | % | tt, 3sigma of 30 samples | -4.4376 to 2.5301 | schematic | measured (stretch) |
+| static_phase_offset | Static phase offset that the real-number model takes from each mismatch sample's pump currents, 3 sigma (model) | no limit | 97.04 | ps | tt, 3sigma of 30 samples | 97.04 to 122.19 | real-number model | measured (stretch) |
+| model_lock_agreement | Lock time of the real-number model against transistors at the same corner, model parameters from block runs at that corner | at most 20 | 3.248 | % | slow | 0.0143 to 3.248 | real-number model against schematic, extracted core | met |
+| jitter | Integrated jitter 1 kHz to 20 MHz at the 48 MHz output: model estimate from .noise on one delay cell with its operating point held | at most 52 | 146.38 | ps | slow | 56.514 to 146.38 | model estimate from .noise | missed (stretch) |
+| lockdet_bench | Lock detector self-checking bench around the PLL model: failed checks | at most 0 | 0 |  | tt | 0 to 0 | RTL around the model | met |
+| lockdet_reset | Lock detector reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 to 0 | RTL and gate level | met |
+| lockdet_route | Lock detector through the stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 to 0 | routed layout, stock flow | met |
+| lockdet_setup_slow | Lock detector worst setup slack at the slow corner, 5% derate | at least 0 | 19.337 | ns | tt | 19.337 to 19.337 | routed layout, stock flow | met |
+| lockdet_hold_slow | Lock detector worst hold slack at the slow corner, 5% derate | at least 0 | 0.5518 | ns | tt | 0.5518 to 0.5518 | routed layout, stock flow | met |
+| lockdet_setup_fast | Lock detector worst setup slack at the fast corner, 5% derate | at least 0 | 20.095 | ns | tt | 20.095 to 20.095 | routed layout, stock flow | met |
+| lockdet_hold_fast | Lock detector worst hold slack at the fast corner, 5% derate | at least 0 | 0.0916 | ns | tt | 0.0916 to 0.0916 | routed layout, stock flow | met |
+| startup_residue | Start-up branch current left once the core runs, as a share of the core current (transistors) | at most 1 | 0.01493 | % | fast | 2.7501e-08 to 0.01493 | schematic | met |
+| vco_top | Smallest frequency rise between neighbouring points of a five-point sweep of vctrl from 0.85 V to vdd, with the ring still switching (extracted VCO core) | at least 0 | 9.2162 | MHz | slow vctrl=0.85 | 9.2162 to 28.198 | schematic, extracted core | met |
+| pump_headroom | Pump up current at the lock point plus and minus 0.2 V, the worse side, as a share of that at the lock point (transistors) | at least 90 | 97.731 | % | slow | 97.731 to 99.571 | schematic, extracted core | met |
+| pump_headroom_down | Pump down current at the lock point plus and minus 0.2 V, the worse side, as a share of that at the lock point (transistors) | at least 90 | 96.011 | % | fast | 96.011 to 99.146 | schematic, extracted core | met |
+| pump_buffer_span | Phase margin of the pump's dummy-node buffer, worst over vctrl from 0.25 to 0.85 V, the three lock points plus and minus 0.2 V (transistors) | at least 45 | 69.308 | deg | slow | 69.308 to 75.04 | schematic | met |
+| pump_dummy_tracking | Dummy node against vctrl with the pump idle, worst over vctrl from 0.45 to 0.65 V, the three lock points (transistors) | at most 25 | 19.73 | mV | fast | 4.401 to 19.73 | schematic | met |
+| vco_ctrl_stability | Phase margin of the V-to-I amplifier loop with the ring's control gates as load, worst over vctrl from 0.45 to 0.75 V (transistors) | at least 45 | 56.984 | deg | fast | 56.984 to 60.359 | schematic, extracted core | met |
+| idd_off_analog | Disabled current of the analog blocks and stop, without the lock detector and its switch, from the share copy, reference running (transistors, extracted core) | at most 400 | 369.93 | nA | fast | 369.93 to 369.93 | schematic, extracted core | met |
+| floating_nodes | Nodes more than 0.1 V from a rail with en low, from the operating point (transistors) | at most 0 | 0 |  | tt | 0 to 0 | schematic, extracted core | met |
+| hold_release | Supply at which hold falls on the 100 us ramp with en high, low enough for the bias rows' 300 ns from 1.08 V (transistors) | at most 1.03 | 0.9352 | V | slow | 0.846 to 0.9352 | schematic | met |
+| release_margin | Supply at which hold falls on the 100 us ramp less the lowest supply at which the ring on its floor current runs and both dividers toggle (transistors) | at least 0.05 | 0.17268 | V | slow | 0.17268 to 0.25788 | schematic, extracted core | met |
+| ring_floor | Ring frequency at vctrl = 0 on its floor current, at the corner's supply (transistors) | at least 1 | 15.871 | MHz | slow | 15.871 to 37.098 | schematic, extracted core | met |
+| lockout_in_band | Hold falls (1) when en rises on a supply settled halfway into the lockout's hysteresis band (transistors) | at most 0 | 0 |  | tt | 0 to 0 | schematic | met |
+| lockout_core_free | Shift of the lockout's rising trip with the bias core forced to zero and to a tenth of its current (transistors) | at most 10 | 0.175 | mV | slow | 0.062 to 0.175 | schematic | met |
+| bias_settle | ib_cp within 2% of its final value for good after enable, so a ringing bias core fails (transistors) | at most 300 | 209.25 | ns | slow | 121.83 to 209.25 | schematic | met |
+| hold_release_mismatch_slow | Supply at which hold falls on the 100 us ramp, every one of 10 mismatch samples (transistors) | at least 0.82, at most 1.03 | 0.9591 | V | slow sample 6 | 0.912 to 0.9591 | schematic | met |
+| hold_release_mismatch_fast | Supply at which hold falls on the 100 us ramp, every one of 10 mismatch samples (transistors) | at least 0.67, at most 1.03 | 0.8231 | V | fast sample 9 | 0.8231 to 0.8729 | schematic | met |
+| vco_low_offset | VCO frequency at vctrl = 0.35 V with V-to-I mismatch, mean plus 3 sigma of 30 samples: the ring's control current from a DC run, through the nominal ring's tuning line (transistors, extracted core for the line) | at most 80 | 74.605 | MHz | fast f0_mhz=16.18 mhz_per_ua=3.567 top_drop=0.6 vctrl=0.35, 3sigma of 30 samples | 51.401 to 74.605 | schematic | met |
+| vco_high_offset | VCO frequency at vctrl = 0.85 V with V-to-I mismatch, mean less 3 sigma of 30 samples: the ring's control current from a DC run, through the nominal ring's tuning line (transistors, extracted core for the line) | at least 115 | 120.69 | MHz | slow f0_mhz=40.8 mhz_per_ua=1.898 top_drop=0.14 vctrl=0.85, 3sigma of 30 samples | 120.69 to 139.89 | schematic | met |
+| disable_min_pulse | Shortest high or low pulse of clk_out from the first of nine disables onward, the last pulse before each stop and the first after each wake included, as a share of the running period (transistors, extracted core) | at least 40 | 43.706 | % | slow | 43.706 to 45.15 | schematic, extracted core | met |
+| disable_idle | Disables after which clk_out is not low, hold not high or run not low just before the next wake, at least 100 ns after en falls (transistors, extracted core) | at most 0 | 0 |  | tt | 0 to 0 | schematic, extracted core | met |
+| disable_phase_coverage | Widest gap between the nine disable phases as a share of the running period, so the disables cover the whole clk_out period | at most 25 | 19.207 | % | slow | 15.456 to 19.207 | schematic, extracted core | met |
+| ready_after_lock | ready's rise less the lock time, from enable, with the detector's synthesised netlist as logic through d_cosim (transistors, extracted core) | at least 0, at most 2 | 1.2712 | us | slow | 1.1668 to 1.2712 | schematic, extracted core | met |
+| lockdet_switch_drop | Drop across the lock detector's header switch, worst of four reference periods averaged, detector counting at 24 MHz on its stdcell transistors | at most 20 | 6.2849 | mV | slow | 6.2849 to 6.2849 | schematic | met |
+| lockdet_rail_up | vddd_sw at 95% of vddd after en, against hold's 100 ns or more, so the detector powers up into reset (transistors) | at most 50 | 8.7814 | ns | slow | 8.7814 to 8.7814 | schematic | met |
+| lockdet_ready_powerup | ready while vddd_sw rises and hold is high (transistors) | at most 0.1 | 3.6726e-05 | V | slow | 3.6726e-05 to 3.6726e-05 | schematic | met |
+| lockdet_switch_leak | Current of the detector's switch and isolation gate from vddd and vdd with en low, detector on its stdcell transistors (transistors) | at most 100 | 6.1157 | nA | fast | 6.1157 to 6.1157 | schematic | met |
+| poly_noise_rppd | rppd output noise power over 4kTR in .noise | at least 0.9, at most 1.1 | 1 |  | tt | 1 to 1 | schematic, extracted core | met |
+| poly_noise_rsil | rsil output noise power over 4kTR in .noise | at least 0.9, at most 1.1 | 1 |  | tt | 1 to 1 | schematic, extracted core | met |
+
 <!-- end of results -->
+
+## Jitter
+
+The jitter figure is a model estimate from .noise, not a transient measurement. One delay cell of the schematic is held at its switching point with the lock point's control current, its output noise current is turned into the ring's frequency noise (each of the four ring nodes is charged by the control current over a quarter period), and the free ring's phase noise is shaped by 1/(1 + G) of the loop that loop_pm measures at the corner, halved at the divide-by-two and integrated from 1 kHz to 20 MHz. The reference, the pump, the filter resistor and the V-to-I are taken as noiseless. The estimate is 69.0, 146.4 and 56.5 ps at tt, slow and fast (jitter bench, CI of commit 57fef3c), so the 52 ps stretch row is missed. At slow the cell's flicker noise near the loop's crossover carries most of it. doc/design_notes.md records three attempts to lower it, none adopted.
 
 ## Curves
 
-CURVES
+Each plot is drawn by a committed script from a named run. They are schematic blocks with the extracted VCO core, and the detector as its gate netlist, unless a caption says otherwise.
+
+![Lock transient at tt](lock_tt.png)
+
+Lock from enable at tt: en and ready, vctrl, and the error of each 1 us window of clk_out against 48 MHz. From pll_lock at tt in the CI of commit 57fef3c, drawn by `tools/plot_lock.py`.
+
+![Tuning curves](tuning.png)
+
+vco_ck against vctrl at the three corners, the tables that pll_lock measured with vco_ctrl and the extracted core for the real-number model (model_tune and model_start in the CI of commit 57fef3c), drawn by `tools/plot_tuning.py`. clk_out is half of vco_ck.
+
+![Loop gain and phase](loop_gain.png)
+
+Open-loop gain and phase at the three corners, from the pump current, Kvco, loop delay and filter impedance that loop_pm measured in the CI of commit 57fef3c, drawn by `tools/plot_loop.py`.
+
+![Start-up on a supply ramp](ramp_tt.png)
+
+The whole macro from a 1 us supply ramp with en tied high at tt: it locks 2.67 us after vdd passes 1.08 V and ready rises 1.21 us later (pll_ramp_1us of `make ramps`, commit eb38780, doc/ramps.md).
+
+![VCO core layout](vco_core_layout.png)
+
+The drawn VCO core, 52.2 by 25.4 um, from `make layout`, drawn by `tools/plot_layout.py`.
 
 ## What changed from the reference design at 1.2 V
 
@@ -103,7 +186,7 @@ The architecture follows the USB clock-multiplier PLL thesis, chapter 4 ("VCO de
 
 **The forced-resistor V-to-I.** A source-follower V-to-I puts a threshold between vctrl and the ring current and has no headroom at 1.08 V: at slow it could not follow vctrl to 0.85 V, and the tuning curve moved by about 0.25 V over corners (88 MHz at 0.85 V at slow, 84 MHz at 0.35 V at fast). vco_ctrl instead forces vctrl across a 47 kOhm rppd with an amplifier whose mirrored outputs swing rail to rail, so the ring current is vctrl / R plus a floor, and only the resistor and the ring's own current-to-frequency gain move with the corner.
 
-**The rescaled filter.** The forced-resistor VCO has a Kvco of 183 to 286 MHz/V at vco_ck over corners, about twice the thesis's 52 MHz/V at the divider output, and the pump current moves from 8.5 to 12 uA. The filter was chosen with the loop model over the three corners' measured pump current, Kvco, loop delay and vco_ctrl pole: 14 kOhm, 28 pF and 1.0 pF give 54.4, 56.1 and 51.3 degrees of phase margin (loop_pm) and a crossover near 1 MHz, so the loop locks in 2 to 4 us.
+**The rescaled filter.** The forced-resistor VCO has a Kvco of 180 to 279 MHz/V at vco_ck over corners (loop_pm), about twice the thesis's 52 MHz/V at the divider output, and the pump current moves from 8.5 to 12 uA. The filter was chosen with the loop model over the three corners' measured pump current, Kvco, loop delay and vco_ctrl pole: 14 kOhm, 28 pF and 1.0 pF give 54.4, 56.1 and 51.3 degrees of phase margin (loop_pm) and a crossover near 1 MHz, so the loop locks in 2 to 4 us.
 
 **The weak-inversion bias.** A beta multiplier in strong inversion needs more headroom than 1.08 V leaves across a cascoded core. The core runs in weak inversion on rsil with K = 8, with a triode trim for its temperature curve, which holds the pump current within 0.86 to 1.18 of typical over corners.
 

@@ -40,7 +40,7 @@ An 8 us run from enable takes about 1.5 s in Icarus.
 
 The tuning table is a packed vector of 32-bit integers, first entry first, because Icarus has no array parameters.
 
-The parameter files pll_params_tt.svh, pll_params_slow.svh and pll_params_fast.svh are written by pll_lock (tools/pll_lock.py) at each corner from the block runs above, and each says on its first line which run made it. Each defines one macro, `PLL_PARAMS_TT` and so on, that holds the parameter list. pll_lock then runs the model from enable with benches/model_lock.sv and measures its lock time exactly as it measures the transistors' (model_lock_time_us and model_error_pct).
+The parameter files pll_params_tt.svh, pll_params_slow.svh and pll_params_fast.svh are written by pll_lock (tools/pll_lock.py) at each corner from the block runs above, and each says on its first line which run made it. The committed files are copies from the pll_lock runs in the CI of commit 57fef3c, whose parameters equal those of the runs they replaced. Each defines one macro, `PLL_PARAMS_TT` and so on, that holds the parameter list. pll_lock then runs the model from enable with benches/model_lock.sv and measures its lock time exactly as it measures the transistors' (model_lock_time_us and model_error_pct).
 
 ## Use
 
