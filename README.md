@@ -182,4 +182,4 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Pytho
 
 ## Run times
 
-The whole CI of commit 57fef3c (`bash .ci/run` on a clean clone with an empty HOME, on this machine's 8 cores with eight simulations at once) exited 0 in 47.1 minutes of wall time and 202.2 minutes of user time: 219 unit tests passed, crossings SIGNOFF PASS, pll SIGNOFF PASS (50 of 50 rows, jitter reported as a missed stretch row, four of four faults caught), vco_core SIGNOFF PASS. That user time is above the 180 minutes that a 2-core machine has within its 120-minute limit. Most of it is pll_lock, whose 8 us transistor run took 34 to 37 minutes a corner there, against about 25 minutes with only two simulations on the machine (a 1.6 us run took 5.0 minutes of one core alone, and the same run with the detector replaced by a resistor 4.9 minutes, so the co-simulated detector costs little). The other large benches were lockdet_pwr (14 minutes at slow), vco_tune (10 minutes for all corners), disable_pulse, jitter and pll_off (8 to 9 minutes each).
+The whole CI of commit 57fef3c (`bash .ci/run` on a clean clone with an empty HOME, on this machine's 8 cores with eight simulations at once) exited 0 in 47.1 minutes of wall time and 202.2 minutes of user time: 219 unit tests passed, crossings SIGNOFF PASS, pll SIGNOFF PASS (50 of 50 rows, jitter reported as a missed stretch row, four of four faults caught), vco_core SIGNOFF PASS. That user time is above the 180 minutes that a 2-core machine has within its 120-minute limit, so the CI budget is missed and listed in `signoff/pending` (ci_time). Most of it is pll_lock, whose 8 us transistor run took 34 to 37 minutes a corner. In a CI of commit 2cba512 pinned to two otherwise idle cores (`taskset`, so signoff ran two simulations at once), the transistor runs took 34.5 (slow) and 36.4 minutes (tt), so the time is the run's own and not contention. Its acquisition is cheap and its locked part is not: a 1.6 us run took 5.0 minutes of one core, and the same run with the detector replaced by a resistor 4.9 minutes, so the co-simulated detector costs little. The other large benches were lockdet_pwr (14 minutes at slow), vco_tune (10 minutes for all corners), disable_pulse, jitter and pll_off (8 to 9 minutes each), and the four faults about 10 minutes.
