@@ -162,6 +162,8 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 
 **pll_lock timed out in CI.** In the CI of commit eb38780 the machine also ran two supply-ramp runs and other simulations, at a load of about 11 on 8 cores, and pll_lock at every corner reached signoff's 40-minute time-out, as did lockdet_pwr at slow its 20 minutes. Their CPU times alone are about 35 and 14 minutes. Fix: time-outs of 90 and 45 minutes, so that a loaded machine or a 2-core one running two benches at once still finishes.
 
+**CI over its time budget.** The CI of commit 57fef3c took 202.2 minutes of user time against 180, because pll_lock's 8 us transistor run takes 34.5 to 37 minutes of one core a corner, also on two otherwise idle cores (CI of 2cba512 pinned with taskset). Its locked part costs far more per microsecond than acquisition (a 1.6 us run took 5.0 minutes), and the co-simulated detector adds about 2%. Not fixed yet (pending, ci_time).
+
 ## Lock detector
 
 **A clock inverter on every falling-edge flip-flop.** Mapping the ref_ck domain's registers to the Liberty's rising-edge cells put one inverter in front of each, 35 in all. Fix: `opt` after `dfflibmap` merges them into 11.
