@@ -45,17 +45,35 @@ pending:
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-# every configuration in signoff/ runs whatever the others gave; pending is printed
-# whatever the verdict, and any failed run fails the target
+# Every configuration in signoff/ runs whatever the others gave. With four cores or
+# more the small ones run beside pll.toml on one core each and their logs follow
+# its own; with fewer they run one after another. pending is printed whatever the
+# verdict, and any failed run fails the target.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
 # one simulation a core that this process may use (nproc follows the CPU affinity)
 JOBS ?= $(shell nproc)
 
 test: all unit
-	@status=0; for config in $(CONFIGS); do \
-	  echo "=== signoff run $$config"; signoff run -j $(JOBS) $$config || status=1; \
-	done; \
+	@mkdir -p build/test; status=0; \
+	if [ $(JOBS) -ge 4 ]; then \
+	  for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); rm -f build/test/$$name.status; \
+	    ( signoff run -j 1 $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
+	  done; \
+	  echo "=== signoff run $(CONFIG)"; \
+	  signoff run -j $$(( $(JOBS) - $(words $(SIDE_CONFIGS)) )) $(CONFIG) || status=1; \
+	  wait; \
+	  for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); echo "=== signoff run $$config"; cat build/test/$$name.log; \
+	    test "$$(cat build/test/$$name.status 2>/dev/null)" = 0 || status=1; \
+	  done; \
+	else \
+	  for config in $(CONFIGS); do \
+	    echo "=== signoff run $$config"; signoff run -j $(JOBS) $$config || status=1; \
+	  done; \
+	fi; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # whole loop at one corner, with a plot of vctrl and the windowed output frequency

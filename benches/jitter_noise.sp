@@ -2,6 +2,10 @@ jitter_noise: one ring delay cell at its switching point, noise current into its
 * corner, cells, the delay cell as jitter_cell and the lock point vlock, written by tools/jitter.py
 .include jitter_noise.inc
 
+* More Newton iterations before gmin stepping. At slow the bisection's first
+* point (0.74 V) fell back to a transient op when the lock point moved by 0.1 mV.
+.options itl1=1000
+
 * supply, enable and bias
 vsup vdd 0 {vdd}
 ven en 0 {vdd}

@@ -3,6 +3,9 @@ loop_pm_tune: VCO frequency on a four-level vctrl staircase
 * written by tools/loop_pm.py
 .include loop_pm_tune.inc
 
+* eased from the include's reltol; the edges still set the step below 100 ps
+.options reltol=1e-3
+
 * supply and enable, the bias running from the operating point
 vsup vdd 0 {vdd}
 ven en_src 0 {vdd}
@@ -35,7 +38,7 @@ xw_pctl pctl 0 cparasitic c=8f
 xload clk_out 0 cparasitic c=100f
 xw_fb fb_ck 0 cparasitic c=10f
 
-.tran 50p {t0+3*step}
+.tran 50p {t0+3*step} 0 100p
 
 .control
 set num_threads=1

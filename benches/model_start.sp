@@ -2,6 +2,9 @@ model_start: en rising to hold falling and to the ring's first edge on its floor
 * corner, cells and the run length tstop, written by tools/pll_lock.py
 .include model_start.inc
 
+* eased from the include's reltol; the edges still set the step below 100 ps
+.options reltol=1e-3
+
 * supply; en rises at 20 ns through 1 kOhm with a 1 ns edge
 vsup vdd 0 {vdd}
 ven en_src 0 pwl(0 0 20n 0 21n {vdd})
@@ -31,7 +34,7 @@ rctrl vctrl 0 1k
 xmp_cp ib_cp ib_cp vdd vdd sg13_lv_pmos w=16u l=2u
 xmp_buf ib_buf ib_buf vdd vdd sg13_lv_pmos w=4u l=1u
 
-.tran 50p {tstop}
+.tran 50p {tstop} 0 100p
 
 .control
 set num_threads=1

@@ -3,6 +3,9 @@ model_tune: VCO frequency on a eight-level vctrl staircase for the model's tunin
 * written by tools/pll_lock.py
 .include model_tune.inc
 
+* eased from the include's reltol; the edges still set the step below 100 ps
+.options reltol=1e-3
+
 * supply and enable, the bias running from the operating point
 vsup vdd 0 {vdd}
 ven en_src 0 {vdd}
@@ -39,7 +42,7 @@ xw_pctl pctl 0 cparasitic c=8f
 xload clk_out 0 cparasitic c=100f
 xw_fb fb_ck 0 cparasitic c=10f
 
-.tran 50p {t2+4*step}
+.tran 50p {t2+4*step} 0 100p
 
 .control
 set num_threads=1

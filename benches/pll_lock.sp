@@ -3,6 +3,11 @@ pll_lock: whole macro from enable, filter discharged
 * ramp = 0: settled supply, en rises at t_enable; ramp > 0: supply ramps from 0 V with en tied high
 .include pll_lock.inc
 
+* reltol eased from the include's 1e-4, a quarter off the run with the figures
+* unchanged. The 50 ps step limit stays: at 100 ps the run stopped with
+* 'timestep too small' at fast.
+.options reltol=1e-3
+
 * supply, measured on vdd only
 vsup vsup 0 pwl(0 {ramp > 0 ? 0 : vdd} {ramp > 0 ? ramp : 1n} {vdd})
 vidd vsup vdd 0

@@ -5,6 +5,10 @@ VCO tuning point with the loop filter holding vctrl
 .include spice/div4.spice
 .include spice/bias.spice
 
+* reltol eased to 1e-3 and the step allowed to 100 ps, since the ring's edges
+* set the step anyway; the frequencies move by less than 0.4 MHz
+.options reltol=1e-3
+
 * The run at 0.85 V goes on to step vctrl to vdd in four steps (the vco_top row)
 .param vctrl=0.6
 .param point=0
@@ -63,7 +67,7 @@ foreach point 0 1 2 3 4
     foreach pause $pauses
       stop when time = $pause
     end
-    tran 50p 600n
+    tran 50p 600n 0 100p
 
     let segment = 0
     while segment < 18
