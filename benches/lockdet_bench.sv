@@ -1,6 +1,7 @@
 // Lock detector self-checking bench. Each case runs its own detector, alone or
 // inside the real-number model, prints one line, and counts as one failure if
-// any of its checks missed.
+// any of its checks missed. The reference-loss and en-pulse cases also print a
+// figure line each for tools/lockdet.py.
 
 `include "pll.svh"
 `include "pll_params_tt.svh"
@@ -26,7 +27,14 @@ package lockdet_bench_pkg;
 
   typedef enum int {OFFSET, DRIFT, STEP, FB_STALL, FB_DEAD, REF_STOP} kind_t;
   typedef enum int {TT, SLOW, FAST} corner_t;
-  typedef enum int {LOCK, POWER_UP, EN_TOGGLE} model_kind_t;
+  typedef enum int {LOCK, POWER_UP, EN_TOGGLE, REF_LOSS, EN_PULSE} model_kind_t;
+
+  // ready's promise when the reference is lost while locked
+  localparam realtime REF_LOSS_LIMIT = 300.0;
+
+  // en's short pulse: from a clk_out fall, en low for less than a clk_out period
+  localparam realtime PULSE_DELAY = 2.0;
+  localparam realtime PULSE_WIDTH = 15.0;
 endpackage
 
 // Detector driven by clocks straight from the bench
@@ -50,7 +58,7 @@ module direct_case import lockdet_bench_pkg::*; #(
   realtime fb_half  = REF_PERIOD / 2.0;
   bit      ref_on = 1'b1, fb_on = 1'b1;
 
-  lockdet #(.W(W), .K(K)) dut (.ref_ck(ref_ck), .fb_ck(fb_ck), .hold(hold), .ready(ready));
+  lockdet #(.W(W), .K(K)) dut (.ref_ck(ref_ck), .fb_ck(fb_ck), .hold(hold), .en(1'b1), .ready(ready));
 
   // clocks; a stopped clock stays at the level it was stopped at
   initial begin
@@ -153,7 +161,7 @@ module direct_case import lockdet_bench_pkg::*; #(
       end
 
       // the reference stops at LEVEL once ready is up and fb falls to ARG MHz:
-      // ready falls within eleven fb cycles; with the reference back, ready
+      // ready falls within three fb cycles; with the reference back, ready
       // waits for K new windows
       REF_STOP: begin
         realtime t_stop, t_back, fb_period;
@@ -167,8 +175,8 @@ module direct_case import lockdet_bench_pkg::*; #(
         #(20.0 * fb_period);
         if (ready !== 1'b0 || last_fall < t_stop)
           miss("ready still high after the stop");
-        else if ((last_fall - t_stop) > 11.0 * fb_period)
-          miss($sformatf("ready fell %.1f fb cycles after the stop (limit 11)", (last_fall - t_stop) / fb_period));
+        else if ((last_fall - t_stop) > 3.0 * fb_period)
+          miss($sformatf("ready fell %.1f fb cycles after the stop (limit 3)", (last_fall - t_stop) / fb_period));
         else
           detail = {detail, $sformatf(" fell %.1f fb cycles after the stop", (last_fall - t_stop) / fb_period)};
 
@@ -199,12 +207,15 @@ endmodule
 
 
 // Detector inside the model: en rises at START (0 for power-up with en high),
-// and the lock time is measured here from clk_out's rising edges
+// and the lock time is measured here from clk_out's rising edges. REF_LOSS and
+// EN_PULSE act once the loop has locked: the reference stops at LEVEL, or en
+// drops for less than a clk_out period.
 module model_case import lockdet_bench_pkg::*; #(
   parameter          NAME   = "case",
   parameter int      CORNER = TT,
   parameter int      KIND   = LOCK,
-  parameter realtime START  = 100.0
+  parameter realtime START  = 100.0,
+  parameter real     LEVEL  = 0.0
 ) (
   output bit done,
   output bit missed
@@ -213,6 +224,7 @@ module model_case import lockdet_bench_pkg::*; #(
   localparam realtime RUN       = 8000.0;
   localparam realtime EN_OFF    = 1500.0;
   localparam realtime EN_BACK   = 2000.0;
+  localparam realtime LOCKED    = 7000.0;
   localparam int      MAX_EDGES = 4096;
 
   logic ref_in = 1'b0;
@@ -220,21 +232,29 @@ module model_case import lockdet_bench_pkg::*; #(
   wire  clk_out, ready;
 
   generate
-    if (CORNER == SLOW)
+    if (CORNER == SLOW) begin : macro
       pll_model #(`PLL_PARAMS_SLOW, .LOCK_W(W), .LOCK_K(K)) pll (.ref_in(ref_in), .en(en), .clk_out(clk_out), .ready(ready));
-    else if (CORNER == FAST)
+    end else if (CORNER == FAST) begin : macro
       pll_model #(`PLL_PARAMS_FAST, .LOCK_W(W), .LOCK_K(K)) pll (.ref_in(ref_in), .en(en), .clk_out(clk_out), .ready(ready));
-    else
+    end else begin : macro
       pll_model #(`PLL_PARAMS_TT, .LOCK_W(W), .LOCK_K(K)) pll (.ref_in(ref_in), .en(en), .clk_out(clk_out), .ready(ready));
+    end
   endgenerate
 
-  // reference through the bench's source, first rise at 2.5 ns
+  // reference through the bench's source, first rise at 2.5 ns; a stopped
+  // reference stays at the level it was stopped at
+  bit      ref_on = 1'b1;
+  realtime last_ref_rise = -1.0;
+
   initial begin
     #2.5;
     forever begin
-      ref_in = 1'b1;
+      if (ref_on) begin
+        ref_in = 1'b1;
+        last_ref_rise = $realtime;
+      end
       #(REF_PERIOD / 2.0);
-      ref_in = 1'b0;
+      if (ref_on) ref_in = 1'b0;
       #(REF_PERIOD / 2.0);
     end
   end
@@ -242,16 +262,25 @@ module model_case import lockdet_bench_pkg::*; #(
   // clk_out's rising edges and ready's history
   realtime edges [MAX_EDGES];
   int      count, rises, falls, unknown;
-  realtime first_rise = -1.0, last_fall = -1.0, t_enable;
+  realtime first_rise = -1.0, last_rise = -1.0, last_fall = -1.0, t_enable;
 
   always @(posedge clk_out) begin
     if (count < MAX_EDGES) edges[count] = $realtime;
     count++;
   end
 
-  always @(posedge ready) if (en === 1'b1) begin rises++; if (first_rise < 0) first_rise = $realtime; end
+  always @(posedge ready) if (en === 1'b1) begin
+    rises++;
+    last_rise = $realtime;
+    if (first_rise < 0) first_rise = $realtime;
+  end
   always @(negedge ready) if (en === 1'b1 && rises > 0) begin falls++; last_fall = $realtime; end
   always #1.0 if ($isunknown(ready)) unknown++;
+
+  // the ring must run on through a short pulse, never stopped and restarted
+  int ring_stops, ring_restarts;
+  always @(posedge macro.pll.hold) ring_stops++;
+  always @(posedge macro.pll.waiting) ring_restarts++;
 
   // Start of the first 1 us window, opened on a rising edge after from, after
   // which every window is within PPM of 48 MHz; -1 if there is none.
@@ -276,38 +305,28 @@ module model_case import lockdet_bench_pkg::*; #(
     end
   endfunction
 
+  // clk_out's last period before time t, or -1
+  function automatic realtime period_before(input realtime t);
+    period_before = -1.0;
+    for (int index = 1; index < count && index < MAX_EDGES; index++)
+      if (edges[index] <= t) period_before = edges[index] - edges[index - 1];
+  endfunction
+
   string   detail;
   realtime t_lock;
+  string   corner_name;
+
+  initial corner_name = (CORNER == SLOW) ? "slow" : (CORNER == FAST) ? "fast" : "tt";
 
   task automatic miss(input string what);
     missed = 1'b1;
     detail = {detail, " ", what};
   endtask
 
-  initial begin
-    if (KIND == POWER_UP) begin
-      en = 1'b1;
-    end else begin
-      en = 1'b0;
-      #(START) en = 1'b1;
-    end
-    t_enable = $realtime;
-
-    if (KIND == EN_TOGGLE) begin
-      #(EN_OFF) en = 1'b0;
-      if (rises != 0) miss("ready rose before en fell");
-      #(EN_BACK - EN_OFF);
-      if (ready !== 1'b0) miss("ready not low with en low");
-      en = 1'b1;
-      t_enable = $realtime;
-      rises = 0;
-      falls = 0;
-      first_rise = -1.0;
-    end
-
-    #(RUN);
+  // lock from enable up to stop, and ready's first rise against it
+  task automatic check_lock(input realtime stop);
     if (count >= MAX_EDGES) miss("edge store full");
-    t_lock = lock_time(t_enable, $realtime);
+    t_lock = lock_time(t_enable, stop);
     if (t_lock < 0)
       miss("model never within 500 ppm");
     else if (first_rise < 0)
@@ -322,6 +341,117 @@ module model_case import lockdet_bench_pkg::*; #(
                                   (t_lock - t_enable) / 1000.0, (first_rise - t_enable) / 1000.0,
                                   (first_rise - t_lock) / 1000.0)};
     end
+  endtask
+
+  // reference stopped at LEVEL: ready's fall from the last rising reference
+  // edge, within REF_LOSS_LIMIT, and ready low from then on
+  task automatic reference_loss();
+    realtime t_stop, fall, period;
+    if (ready !== 1'b1) miss("ready not high before the stop");
+    if (LEVEL > 0.5) @(posedge ref_in);
+    else             @(negedge ref_in);
+    ref_on = 1'b0;
+    t_stop = last_ref_rise;
+    #(3000.0);
+    if (last_fall < t_stop) begin
+      miss("ready still high 3 us after the stop");
+      $display("ref_loss_fall_ns %0s = none", corner_name);
+    end else begin
+      fall = last_fall - t_stop;
+      period = period_before(last_fall);
+      if (fall > REF_LOSS_LIMIT)
+        miss($sformatf("ready fell %.1f ns after the last reference edge (limit %.0f)", fall, REF_LOSS_LIMIT));
+      if (ready !== 1'b0 || last_rise > t_stop) miss("ready rose again with the reference stopped");
+      detail = {detail, $sformatf(", ready fell %.1f ns after the last reference edge, clk_out period %.1f ns then",
+                                  fall, period)};
+      $display("ref_loss_fall_ns %0s = %.3f", corner_name, fall);
+    end
+  endtask
+
+  // en low for PULSE_WIDTH from PULSE_DELAY after a clk_out fall: the ring runs
+  // on, ready falls at once and stays low until the output is within 500 ppm
+  // again by the lock rule
+  task automatic enable_pulse();
+    realtime t_back, relock, back_up;
+    int      stops, restarts;
+    if (ready !== 1'b1) miss("ready not high before the pulse");
+    stops = ring_stops;
+    restarts = ring_restarts;
+    @(negedge clk_out);
+    #(PULSE_DELAY) en = 1'b0;
+    #(1.0);
+    if (ready !== 1'b0) miss("ready not low with en low");
+    #(PULSE_WIDTH - 1.0) en = 1'b1;
+    t_back = $realtime;
+    #(1.0);
+    if (ready !== 1'b0) miss("ready high as en came back");
+    #(RUN);
+    if (ring_stops != stops || ring_restarts != restarts)
+      miss($sformatf("the ring stopped %0d and restarted %0d times", ring_stops - stops, ring_restarts - restarts));
+    if (count >= MAX_EDGES) miss("edge store full");
+    relock = lock_time(t_back, $realtime);
+    back_up = first_rise_after(t_back);
+    if (relock < 0) miss("model not back within 500 ppm");
+    if (back_up < 0) miss("ready did not rise again");
+    if (relock < 0 || back_up < 0) begin
+      $display("pulse_ready_margin_us %0s = none", corner_name);
+    end else begin
+      if (back_up < relock) miss($sformatf("ready rose %.3f us before the re-lock", (relock - back_up) / 1000.0));
+      detail = {detail, $sformatf(", after the pulse: re-lock %.3f us, ready %.3f us, ready - re-lock %.3f us",
+                                  (relock - t_back) / 1000.0, (back_up - t_back) / 1000.0, (back_up - relock) / 1000.0)};
+      $display("pulse_ready_margin_us %0s = %.4f", corner_name, (back_up - relock) / 1000.0);
+    end
+  endtask
+
+  // ready's rises after en came back, kept apart from the lock's
+  realtime rise_times [$];
+  always @(posedge ready) if (en === 1'b1) rise_times.push_back($realtime);
+
+  function automatic realtime first_rise_after(input realtime t);
+    foreach (rise_times[index])
+      if (rise_times[index] > t) return rise_times[index];
+    return -1.0;
+  endfunction
+
+  initial begin
+    if (KIND == POWER_UP) begin
+      en = 1'b1;
+    end else begin
+      en = 1'b0;
+      #(START) en = 1'b1;
+    end
+    t_enable = $realtime;
+
+    case (KIND)
+      EN_TOGGLE: begin
+        #(EN_OFF) en = 1'b0;
+        if (rises != 0) miss("ready rose before en fell");
+        #(EN_BACK - EN_OFF);
+        if (ready !== 1'b0) miss("ready not low with en low");
+        en = 1'b1;
+        t_enable = $realtime;
+        rises = 0;
+        falls = 0;
+        first_rise = -1.0;
+        #(RUN);
+        check_lock($realtime);
+      end
+      REF_LOSS: begin
+        #(LOCKED);
+        check_lock($realtime);
+        reference_loss();
+      end
+      EN_PULSE: begin
+        #(LOCKED);
+        check_lock($realtime);
+        enable_pulse();
+      end
+      default: begin
+        #(RUN);
+        check_lock($realtime);
+      end
+    endcase
+
     if (unknown != 0) miss($sformatf("ready unknown for %0d ns", unknown));
     $display("case %0s: %0s%0s", NAME, missed ? "MISS" : "ok", detail);
     done = 1'b1;
@@ -331,7 +461,7 @@ endmodule
 
 module lockdet_bench import lockdet_bench_pkg::*;;
 
-  localparam int N = 36;
+  localparam int N = 45;
   bit done [N];
   bit missed [N];
 
@@ -372,6 +502,15 @@ module lockdet_bench import lockdet_bench_pkg::*;;
   model_case #("en_toggled_tt", TT, EN_TOGGLE) m33 (done[33], missed[33]);
   model_case #("en_toggled_slow", SLOW, EN_TOGGLE) m34 (done[34], missed[34]);
   model_case #("en_toggled_fast", FAST, EN_TOGGLE) m35 (done[35], missed[35]);
+  model_case #("ref_lost_low_tt",    TT,   REF_LOSS, 100.0, 0.0) m36 (done[36], missed[36]);
+  model_case #("ref_lost_high_tt",   TT,   REF_LOSS, 100.0, 1.0) m37 (done[37], missed[37]);
+  model_case #("ref_lost_low_slow",  SLOW, REF_LOSS, 100.0, 0.0) m38 (done[38], missed[38]);
+  model_case #("ref_lost_high_slow", SLOW, REF_LOSS, 100.0, 1.0) m39 (done[39], missed[39]);
+  model_case #("ref_lost_low_fast",  FAST, REF_LOSS, 100.0, 0.0) m40 (done[40], missed[40]);
+  model_case #("ref_lost_high_fast", FAST, REF_LOSS, 100.0, 1.0) m41 (done[41], missed[41]);
+  model_case #("en_pulse_15ns_tt",   TT,   EN_PULSE) m42 (done[42], missed[42]);
+  model_case #("en_pulse_15ns_slow", SLOW, EN_PULSE) m43 (done[43], missed[43]);
+  model_case #("en_pulse_15ns_fast", FAST, EN_PULSE) m44 (done[44], missed[44]);
 
   initial begin
     int failures, finished;

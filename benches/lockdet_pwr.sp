@@ -3,6 +3,11 @@ lockdet_pwr: detector rail switched on, detector leaving reset and counting
 .include spice/lockdet_pwr.spice
 .include build/lockdet/lockdet.spice
 
+* reltol eased from 1e-4 for this deck: a quarter fewer time points at slow, with
+* the drop, rail-up and power-up figures moving by 0.02 mV, 0.01 ns and 0.005 mV.
+* 1e-3, or a maximum step of 0.5 or 1 ns, ended the run with a time step too small.
+.options reltol=3e-4
+
 * supplies: vddd feeds the header, vddi the isolation gate, vdd the clock drivers
 vsupd vddd 0 {vdd}
 vsupi vddi 0 {vdd}
@@ -23,8 +28,9 @@ vfb fb_src 0 pulse(0 {vdd} 5n 1n 1n 19.833n 41.667n)
 rfb fb_src fb_in 50
 xfb fb_in en fb_ck vdd 0 refbuf
 
-xpwr en ready_raw ready vddd vddd_sw vddi 0 lockdet_pwr
-xdet ref_ck fb_ck hold ready_raw vddd_sw 0 lockdet
+* run tied to en: the header follows en here as it follows run in the macro
+xpwr en en ready_raw ready vddd vddd_sw vddi 0 lockdet_pwr
+xdet ref_ck fb_ck hold en ready_raw vddd_sw 0 lockdet
 xw_ref ref_ck 0 cparasitic c=8f
 xw_fb fb_ck 0 cparasitic c=8f
 xw_hold hold 0 cparasitic c=18f

@@ -20,8 +20,8 @@ vfb fb_src 0 0
 rfb fb_src fb_in 50
 xfb fb_in en fb_ck vdd 0 refbuf
 
-xpwr en ready_raw ready vddd vddd_sw vddi 0 lockdet_pwr
-xdet ref_ck fb_ck hold ready_raw vddd_sw 0 lockdet
+xpwr en en ready_raw ready vddd vddd_sw vddi 0 lockdet_pwr
+xdet ref_ck fb_ck hold en ready_raw vddd_sw 0 lockdet
 xw_ref ref_ck 0 cparasitic c=8f
 xw_fb fb_ck 0 cparasitic c=8f
 xw_hold hold 0 cparasitic c=18f

@@ -18,7 +18,7 @@ module lockdet_reset;
   string name;
   int unknown_in_hold, unknown_after, high_in_hold;
 
-  lockdet dut (.ref_ck(ref_ck), .fb_ck(fb_ck), .hold(hold), .ready(ready));
+  lockdet dut (.ref_ck(ref_ck), .fb_ck(fb_ck), .hold(hold), .en(1'b1), .ready(ready));
 
   initial begin
     if (!$value$plusargs("ref_run=%d", ref_run) || !$value$plusargs("fb_run=%d", fb_run)) begin

@@ -2,6 +2,11 @@ pll_off: whole macro disabled, reference running
 .include spice/pll.spice
 .include build/lockdet/lockdet.spice
 
+* Nothing switches but the reference's edges, so the step may grow to 1 ns and
+* reltol is eased to 1e-3, which halves the run at slow. The averaged currents
+* then read about 1 nA high, from refbuf's edge charge.
+.options reltol=1e-3
+
 * supplies, each measured
 vsup vsup 0 {vdd}
 vidd vsup vdd 0
@@ -44,7 +49,7 @@ xc_lpf c_vctrl c_en b_lpf 0 lpf
 xc_ctrl c_vctrl c_ib_vco c_hold c_pctl b_ctrl 0 vco_ctrl
 xc_core c_pctl c_hold c_vco_ck c_clk_out b_core 0 vco_core
 xc_div4 c_vco_ck c_hold c_fb_ck b_div4 0 div4
-xc_pwr c_en c_ready_raw c_ready b_det c_vddd_sw b_pwr 0 lockdet_pwr
+xc_pwr c_en c_run c_ready_raw c_ready b_det c_vddd_sw b_pwr 0 lockdet_pwr
 xc_load c_clk_out 0 cparasitic c=100f
 xc_load_ready c_ready 0 cparasitic c=100f
 
@@ -52,7 +57,7 @@ xc_load_ready c_ready 0 cparasitic c=100f
 set num_threads=1
 op
 print all > nodes.txt
-tran 0.2n 212n 0 0.2n
+tran 0.2n 212n 0 1n
 meas tran idd_a avg i(vidd) from=85.333n to=210.333n
 meas tran iddd_a avg i(viddd) from=85.333n to=210.333n
 let idd_off_na = (idd_a + iddd_a) * 1e9

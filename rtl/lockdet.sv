@@ -1,15 +1,17 @@
 `timescale 1ns/1ps
 
 // Lock detector. fb_ck drives a Gray counter that the ref_ck domain samples on
-// every falling edge of ref_ck, so at lock each sample lands half a period away
-// from the fb_ck edges that the PFD aligns with ref_ck's rising edges. A window
-// of W reference cycles is good when fb_ck advanced exactly once in every one of
-// them; ready rises after K good windows in a row and falls at the first bad
-// cycle. A watchdog in each domain drops ready when the other clock stops.
+// every falling edge of ref_ck, half a period away from the fb_ck edges that the
+// PFD aligns with ref_ck's rising edges at lock. A window of W reference cycles
+// is good when fb_ck advanced exactly once in every one of them, and ready rises
+// after K good windows in a row and falls at the first bad cycle. The ref_ck
+// domain drops ready when fb_ck stops, and the fb_ck domain drops it after a
+// single fb_ck cycle with no reference edge.
 module lockdet #(parameter int W = 8, parameter int K = 5) (
   input  logic ref_ck,
   input  logic fb_ck,
   input  logic hold,
+  input  logic en,
   output logic ready
 );
 
@@ -18,8 +20,6 @@ module lockdet #(parameter int W = 8, parameter int K = 5) (
   localparam int GW = 4;
   localparam int WW = (W > 1) ? $clog2(W) : 1;
   localparam int KW = $clog2(K + 1);
-  localparam int TW = 3;                        // fb cycles without a ref edge before ref is lost
-  localparam logic [TW-1:0] TIMEOUT = '1;
 
   function automatic logic [GW-1:0] gray_to_bin(input logic [GW-1:0] g);
     logic [GW-1:0] b;
@@ -36,55 +36,60 @@ module lockdet #(parameter int W = 8, parameter int K = 5) (
 
   logic ref_toggle;
 
+  // en falling resets the detector at once, also when a short pulse leaves hold low
+  logic reset;
+  assign reset = hold || !en;
+
   // fb_ck domain
 
   logic [1:0] fb_rst_sync;
   logic       fb_rst_n;
 
-  always_ff @(posedge fb_ck or posedge hold)
-    if (hold) fb_rst_sync <= '0;
+  always_ff @(posedge fb_ck or posedge reset)
+    if (reset) fb_rst_sync <= '0;
     else      fb_rst_sync <= {fb_rst_sync[0], 1'b1};
 
   assign fb_rst_n = fb_rst_sync[1];
 
   logic [GW-1:0] fb_gray;
-  logic [2:0]    ref_toggle_sync;
-  logic [TW-1:0] ref_quiet;
-  logic [TW-1:0] ref_quiet_next;
-  logic [1:0]    ref_edges, ref_edges_next;
-  logic          ref_ok;
-  logic          ref_edge;
-
-  // With fb_ck's period an even number of reference periods, which happens only in
-  // acquisition, the toggle aliases and the reference reads as lost. That only
-  // restarts the windows.
-  assign ref_edge = ref_toggle_sync[2] ^ ref_toggle_sync[1];
-
-  always_comb
-    if (ref_edge)                  ref_quiet_next = '0;
-    else if (ref_quiet != TIMEOUT) ref_quiet_next = ref_quiet + 1'b1;
-    else                           ref_quiet_next = ref_quiet;
-
-  // After a stop the ref domain still holds its old view of ref_ok for two of
-  // its own cycles, so ref_ok comes back only on the third reference edge.
-  always_comb
-    if (ref_quiet_next == TIMEOUT)        ref_edges_next = '0;
-    else if (ref_edge && ref_edges != '1) ref_edges_next = ref_edges + 1'b1;
-    else                                  ref_edges_next = ref_edges;
 
   always_ff @(posedge fb_ck or negedge fb_rst_n)
+    if (!fb_rst_n) fb_gray <= '0;
+    else          fb_gray <= gray_next(fb_gray);
+
+  // Reference watchdog. ref_toggle is sampled on fb_ck's rise, which at lock is
+  // half a period from its change, and is used on fb_ck's fall, so the first
+  // stage has half an fb_ck period to resolve. A single fb_ck cycle without a
+  // reference edge drops ref_ok and ready with it.
+  logic       ref_sample, ref_last, ref_edge;
+  logic [1:0] ref_edges, ref_edges_next;
+  logic       ref_ok;
+
+  always_ff @(posedge fb_ck or negedge fb_rst_n)
+    if (!fb_rst_n) ref_sample <= 1'b0;
+    else          ref_sample <= ref_toggle;
+
+  assign ref_edge = ref_sample ^ ref_last;
+
+  // After a stop the ref domain still holds its old view of ref_ok for two of
+  // its own cycles, so ref_ok comes back only on the third reference edge in a
+  // row. Away from lock an fb_ck cycle can hold no reference edge, or two, which
+  // the toggle cannot tell from none, so the reference reads as lost. That only
+  // restarts windows that are bad anyway.
+  always_comb
+    if (!ref_edge)            ref_edges_next = '0;
+    else if (ref_edges != '1) ref_edges_next = ref_edges + 1'b1;
+    else                      ref_edges_next = ref_edges;
+
+  always_ff @(negedge fb_ck or negedge fb_rst_n)
     if (!fb_rst_n) begin
-      fb_gray         <= '0;
-      ref_toggle_sync <= '0;
-      ref_quiet       <= TIMEOUT;
-      ref_edges       <= '0;
-      ref_ok          <= 1'b0;
+      ref_last  <= 1'b0;
+      ref_edges <= '0;
+      ref_ok    <= 1'b0;
     end else begin
-      fb_gray         <= gray_next(fb_gray);
-      ref_toggle_sync <= {ref_toggle_sync[1:0], ref_toggle};
-      ref_quiet       <= ref_quiet_next;
-      ref_edges       <= ref_edges_next;
-      ref_ok          <= ref_edges_next == '1;
+      ref_last  <= ref_sample;
+      ref_edges <= ref_edges_next;
+      ref_ok    <= ref_edges_next == '1;
     end
 
   // ref_ck domain, every register on the falling edge
@@ -92,8 +97,8 @@ module lockdet #(parameter int W = 8, parameter int K = 5) (
   logic [1:0] ref_rst_sync;
   logic       ref_rst_n;
 
-  always_ff @(negedge ref_ck or posedge hold)
-    if (hold) ref_rst_sync <= '0;
+  always_ff @(negedge ref_ck or posedge reset)
+    if (reset) ref_rst_sync <= '0;
     else      ref_rst_sync <= {ref_rst_sync[0], 1'b1};
 
   assign ref_rst_n = ref_rst_sync[1];

@@ -14,12 +14,12 @@ xdiv4 vco_ck hold fb_ck vdd vss div4
 
 * lock detector on its switched rail; subckt lockdet comes from the bench
 * (logic for long runs, stdcell transistors for the off current)
-xlockdet_pwr en ready_raw ready vddd vddd_sw vdd vss lockdet_pwr
-xlockdet ref_ck fb_ck hold ready_raw vddd_sw vss lockdet
+xlockdet_pwr en run ready_raw ready vddd vddd_sw vdd vss lockdet_pwr
+xlockdet ref_ck fb_ck hold en ready_raw vddd_sw vss lockdet
 
 * estimated wire loads between blocks
 xw_en en vss cparasitic c=8f          ; pin to four blocks
-xw_run run vss cparasitic c=3f
+xw_run run vss cparasitic c=5f          ; stop to bias and the rail header
 xw_hold_raw hold_raw vss cparasitic c=3f
 xw_hold hold vss cparasitic c=18f     ; runs to pfd, ring, dividers, detector
 xw_ref_ck ref_ck vss cparasitic c=8f   ; pfd and detector

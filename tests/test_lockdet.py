@@ -59,6 +59,68 @@ def test_bench_missing_or_garbled(text):
         lockdet.bench_result(text)
 
 
+# figures by corner
+
+FIGURES = """case ref_lost_low_tt: ok
+ref_loss_fall_ns tt = 131.808
+ref_loss_fall_ns tt = 66.266
+ref_loss_fall_ns slow = 119.223
+ref_loss_fall_ns slow = 64.684
+ref_loss_fall_ns fast = 143.649
+ref_loss_fall_ns fast = 68.144
+pulse_ready_margin_us slow = 1.0629
+pulse_ready_margin_us tt = 1.1042
+pulse_ready_margin_us fast = 1.2084
+failures = 0
+"""
+
+
+def test_ref_loss_worst_is_the_latest_fall():
+    assert lockdet.worst_ref_loss(FIGURES) == 143.649
+    values = lockdet.corner_figures(FIGURES, "ref_loss_fall_ns")
+    assert values == {"tt": [131.808, 66.266], "slow": [119.223, 64.684], "fast": [143.649, 68.144]}
+
+
+@pytest.mark.parametrize("first, second", [("131.808", "281.5"), ("281.5", "131.808")])
+def test_ref_loss_worst_in_either_order(first, second):
+    text = FIGURES.replace("tt = 131.808", f"tt = {first}").replace("tt = 66.266", f"tt = {second}")
+    assert lockdet.worst_ref_loss(text) == 281.5
+
+
+def test_pulse_margin_is_the_least():
+    assert lockdet.worst_pulse_margin(FIGURES) == 1.0629
+
+
+@pytest.mark.parametrize("slow, fast", [("0.2500", "1.2084"), ("1.2084", "0.2500"), ("-0.3000", "1.2084")])
+def test_pulse_margin_in_either_order(slow, fast):
+    text = FIGURES.replace("slow = 1.0629", f"slow = {slow}").replace("fast = 1.2084", f"fast = {fast}")
+    assert lockdet.worst_pulse_margin(text) == min(float(slow), float(fast))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("ref_loss_fall_ns fast = 143.649\nref_loss_fall_ns fast = 68.144\n", ""),
+    ("ref_loss_fall_ns slow = 119.223", "ref_loss_fall_ns slow = none"),
+    ("ref_loss_fall_ns slow = 119.223", "ref_loss_fall_ns slow = nan"),
+    ("ref_loss_fall_ns slow = 119.223", "ref_loss_fall_ns = 119.223"),
+    ("ref_loss_fall_ns slow = 119.223", "ref_loss_fall_ns typical = 119.223"),
+])
+def test_ref_loss_missing_or_garbled(old, new):
+    assert old in FIGURES
+    with pytest.raises(MeasureError):
+        lockdet.worst_ref_loss(FIGURES.replace(old, new))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("pulse_ready_margin_us tt = 1.1042\n", ""),
+    ("pulse_ready_margin_us fast = 1.2084", "pulse_ready_margin_us fast = none"),
+    ("pulse_ready_margin_us fast = 1.2084", "pulse_ready_margin_us fast = 1.2e0"),
+])
+def test_pulse_margin_missing_or_garbled(old, new):
+    assert old in FIGURES
+    with pytest.raises(MeasureError):
+        lockdet.worst_pulse_margin(FIGURES.replace(old, new))
+
+
 # reset test
 
 def test_reset_unknown_case():

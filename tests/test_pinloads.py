@@ -107,3 +107,133 @@ def test_command_writes_parameters(tmp_path):
     lines = output.read_text().splitlines()
     assert ".param cin_clk=6.000f  ; 2 pins" in lines
     assert pinloads.main([str(tmp_path / "none.v"), str(liberty), str(output), "--ports", "clk"]) == 1
+
+
+
+# output drive
+
+def drive_liberty(arc_a="0.02, 0.3, 0.577259", arc_b="0.02, 0.4, 0.8"):
+    """An and2 whose X rises 20% to 80% in 0.277259 ns more per 0.1 pF on arc A: 2 kOhm."""
+    arcs = ""
+    for related, fastest in (("A", arc_a), ("B", arc_b)):
+        arcs += f"""
+      timing () {{
+        related_pin : "{related}";
+        cell_rise (table) {{
+          index_1 ("0.01, 0.5");
+          index_2 ("0.001, 0.1, 0.2");
+          values ("0.05, 0.3, 0.55", "0.2, 0.45, 0.7");
+        }}
+        rise_transition (table) {{
+          index_1 ("0.01, 0.5");
+          index_2 ("0.001, 0.1, 0.2");
+          values ( \\
+            "{fastest}", \\
+            "0.1, 0.5, 1.5" \\
+          );
+        }}
+      }}"""
+    return f"""
+library (cells) {{
+  capacitive_load_unit (1,pf);
+  time_unit : "1ns";
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  cell (and2) {{
+    pin (A) {{
+      direction : "input";
+      capacitance : 0.002;
+    }}
+    pin (B) {{
+      direction : "input";
+      capacitance : 0.003;
+    }}
+    pin (X) {{
+      direction : "output";{arcs}
+    }}
+  }}
+}}
+"""
+
+
+DRIVE = drive_liberty()
+
+DRIVEN = """
+module top(a, q);
+  input a;
+  output q;
+  wire n1;
+  assign q = n1;
+  and2 _1_ (
+    .A(a),
+    .B(a),
+    .X(n1)
+  );
+endmodule
+"""
+
+
+def test_pull_up_of_a_known_slope():
+    assert pinloads.pull_up_resistance(DRIVE, "and2", "X") == pytest.approx(2000, rel=1e-4)
+
+
+def test_pull_up_takes_the_strongest_arc_in_either_order():
+    swapped = drive_liberty(arc_a="0.02, 0.4, 0.8", arc_b="0.02, 0.3, 0.577259")
+    assert pinloads.pull_up_resistance(swapped, "and2", "X") == pytest.approx(2000, rel=1e-4)
+
+
+def test_pull_up_follows_thresholds_derate_and_units():
+    wide = DRIVE.replace("rise : 20", "rise : 10").replace("rise : 80", "rise : 90")
+    assert pinloads.pull_up_resistance(wide, "and2", "X") == pytest.approx(2000 * 1.386294 / 2.197225, rel=1e-4)
+    derated = DRIVE.replace("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;")
+    assert pinloads.pull_up_resistance(derated, "and2", "X") == pytest.approx(1000, rel=1e-4)
+    picoseconds = DRIVE.replace('"1ns"', '"1ps"')
+    assert pinloads.pull_up_resistance(picoseconds, "and2", "X") == pytest.approx(2, rel=1e-4)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("rise_transition (table)", "fall_transition (table)"),
+    ('"0.02, 0.3, 0.577259"', '"0.02, 0.3, x"'),
+    ('"0.02, 0.3, 0.577259"', '"0.02, 0.3"'),
+    ('"0.02, 0.3, 0.577259"', '"0.02, 0.3, 0.2"'),
+    ("slew_lower_threshold_pct_rise : 20;", ""),
+    ('time_unit : "1ns";', ""),
+    ("cell (and2) {", "cell (and2) {{"),
+])
+def test_pull_up_missing_or_garbled_fails(old, new):
+    garbled = DRIVE.replace(old, new)
+    assert garbled != DRIVE
+    with pytest.raises(pinloads.LoadError):
+        pinloads.pull_up_resistance(garbled, "and2", "X")
+
+
+def test_pull_up_of_an_unknown_cell_fails():
+    with pytest.raises(pinloads.LoadError):
+        pinloads.pull_up_resistance(DRIVE, "nokit_and2", "X")
+
+
+def test_driver_found_through_an_alias():
+    assert pinloads.port_driver(DRIVEN, pinloads.output_pins(DRIVE), "q") == ("and2", "X")
+
+
+@pytest.mark.parametrize("netlist", [
+    DRIVEN.replace(".X(n1)", ".X(n2)"),
+    DRIVEN.replace("endmodule", "  and2 _2_ (\n    .A(a),\n    .X(q)\n  );\nendmodule"),
+])
+def test_port_without_one_driver_fails(netlist):
+    with pytest.raises(pinloads.LoadError):
+        pinloads.port_driver(netlist, pinloads.output_pins(DRIVE), "q")
+
+
+def test_command_writes_the_drive(tmp_path):
+    liberty = tmp_path / "cells.lib"
+    netlist = tmp_path / "top.v"
+    output = tmp_path / "loads.spice"
+    liberty.write_text(DRIVE)
+    netlist.write_text(DRIVEN)
+    assert pinloads.main([str(netlist), str(liberty), str(output), "--ports", "a", "--drivers", "q"]) == 0
+    lines = output.read_text().splitlines()
+    assert ".param cin_a=5.000f  ; 2 pins" in lines
+    assert ".param rout_q=2000.0  ; pull-up of and2 X" in lines
+    assert pinloads.main([str(netlist), str(liberty), str(output), "--ports", "a", "--drivers", "n9"]) == 1

@@ -1,5 +1,7 @@
 import os
+import re
 import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -311,3 +313,62 @@ def test_inductive_filter_fails():
     frequency = np.logspace(3, 9, 301)
     with pytest.raises(MeasureError, match="not a resistor"):
         pllmodel.filter_fit(frequency, 1j * 2 * np.pi * frequency * 1e-6 + 10)
+
+
+# the chip-simulation example in both simulators
+
+EXAMPLE = os.path.join(pllmodel.ROOT, "model", "chip_tb.sv")
+INCLUDES = [os.path.join(pllmodel.ROOT, "model"), os.path.join(pllmodel.ROOT, "rtl")]
+READY_LINE = re.compile(r"^ready (\d+\.\d+) us after enable, vctrl (\d+\.\d+) V$", re.MULTILINE)
+DISABLE_LINE = "after disable: clk_out 0, ready 0"
+
+
+def run_tool(command, folder, timeout_s):
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout_s)
+    except FileNotFoundError:
+        pytest.fail(f"{command[0]} is not installed")
+    assert result.returncode == 0, f"{command[0]} exited with {result.returncode}:\n{result.stdout}{result.stderr}"
+    return result.stdout
+
+
+def example_figures(text):
+    found = READY_LINE.findall(text)
+    assert len(found) == 1, f"expected one ready line in:\n{text}"
+    lines = [line.strip() for line in text.splitlines()]
+    assert DISABLE_LINE in lines, f"no after-disable line in:\n{text}"
+    return float(found[0][0]), float(found[0][1])
+
+
+@pytest.fixture(scope="module")
+def icarus_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("icarus")
+    includes = [argument for path in INCLUDES for argument in ("-I", path)]
+    run_tool(["iverilog", "-g2012", "-o", "chip_tb.vvp"] + includes + [EXAMPLE], folder, 120)
+    return run_tool(["vvp", "-n", "chip_tb.vvp"], folder, 120)
+
+
+@pytest.fixture(scope="module")
+def verilator_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("verilator")
+    includes = [f"-I{path}" for path in INCLUDES]
+    run_tool(["verilator", "--binary", "--timing", "-j", "2", "--top-module", "chip_tb", "--Mdir", str(folder / "obj")]
+             + includes + [EXAMPLE], folder, 60)
+    return run_tool([str(folder / "obj" / "Vchip_tb")], folder, 60)
+
+
+def test_example_in_icarus(icarus_run):
+    ready_us, vctrl = example_figures(icarus_run)
+    assert ready_us == pytest.approx(5.150, abs=0.0015)
+    assert vctrl == pytest.approx(0.651, abs=0.0015)
+
+
+def test_example_in_verilator_agrees(icarus_run, verilator_run):
+    assert example_figures(verilator_run) == example_figures(icarus_run)
+
+
+def test_example_figures_garbled():
+    with pytest.raises(AssertionError):
+        example_figures("ready 5.150 us after enable, vctrl 0.651 V\n")
+    with pytest.raises(AssertionError):
+        example_figures("ready soon\nafter disable: clk_out 0, ready 0\n")

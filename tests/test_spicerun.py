@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import pytest
@@ -82,3 +83,16 @@ def test_a_cosimulation_that_did_not_load_is_an_error():
                  "Instance: a.xpll.xlockdet.alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0."):
         assert spicerun.ERRORS.search("Circuit: pll_lock\n" + line + "\n")
     assert not spicerun.ERRORS.search("Reducing trtol to 1 for xspice 'A' devices\n")
+
+
+def test_a_deck_can_ease_the_include_s_reltol(tmp_path):
+    # benches set their own reltol after the include, and ngspice keeps the last one
+    corner = FakeCorner(str(tmp_path))
+    corner.options = "method=gear reltol=1e-4"
+    include = spicerun.parameter_include(corner, {}).replace(".include /run/header.spice\n", "")
+    include = include.replace(".include /run/cells.spice\n", "")
+    (tmp_path / "eased.inc").write_text(include)
+    log = spicerun.run_deck(str(tmp_path), "eased", "eased\n.include eased.inc\n.options reltol=1e-3\n"
+                            "v1 a 0 1\nr1 a 0 1k\n.control\nop\noption\n.endc\n.end\n")
+    assert re.search(r"reltol\s+\(current\)\s+=\s+0\.001\b", log)
+    assert re.search(r"Integration Method = GEAR", log)

@@ -8,7 +8,8 @@ from pllmeas import MeasureError
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 NETLIST = os.path.join(ROOT, "build", "lockdet", "lockdet_synth.v")
-PORTS = ["ref_ck", "fb_ck", "hold"]
+PORTS = ["ref_ck", "fb_ck", "hold", "en"]
+OUTPUT = "ready"
 
 
 def cell_library():
@@ -39,13 +40,17 @@ def lockdet_includes(folder, netlist=NETLIST):
     loads = os.path.join(folder, "lockdet_loads.spice")
     try:
         with open(library["liberty"]) as handle:
-            pins = pinloads.input_capacitances(handle.read())
+            liberty = handle.read()
         with open(netlist) as handle:
-            capacitance, found = pinloads.port_loads(handle.read(), pins, PORTS)
+            text = handle.read()
+        capacitance, found = pinloads.port_loads(text, pinloads.input_capacitances(liberty), PORTS)
+        cell, pin = pinloads.port_driver(text, pinloads.output_pins(liberty), OUTPUT)
+        resistance = pinloads.pull_up_resistance(liberty, cell, pin)
     except pinloads.LoadError as error:
         raise MeasureError(f"detector pin loads: {error}")
     with open(loads, "w") as handle:
-        handle.write("* detector input pin loads from the typ Liberty, written by tools/cosim.py\n")
+        handle.write("* detector pin loads and output drive from the typ Liberty, written by tools/cosim.py\n")
         for port in PORTS:
             handle.write(f".param cin_{port}={capacitance[port] * 1e15:.3f}f\n")
+        handle.write(f".param rout_{OUTPUT}={resistance:.1f}  ; pull-up of {cell} {pin}\n")
     return [loads, "spice/lockdet_digital.spice"]

@@ -17,6 +17,7 @@ SOURCES = {
     "lockdet_bench": "RTL around the model",
     "lockdet_reset": "RTL and gate level",
     "lockdet_flow": "routed layout, stock flow",
+    "lockdet_pulse": "schematic, detector as gate netlist",
 }
 
 

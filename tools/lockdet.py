@@ -124,6 +124,33 @@ def bench_result(text):
     return failures
 
 
+CORNERS = ("tt", "slow", "fast")
+
+
+def corner_figures(text, name):
+    """Every 'NAME CORNER = X' line of the bench by corner; each corner must have one or more, all numbers."""
+    values = {corner: [] for corner in CORNERS}
+    for line in re.findall(rf"^{re.escape(name)}\b.*$", text, re.MULTILINE):
+        match = re.fullmatch(rf"{re.escape(name)} (\w+) = (-?\d+(?:\.\d+)?)", line.strip())
+        if not match or match.group(1) not in values:
+            raise MeasureError(f"garbled line: {line.strip()}")
+        values[match.group(1)].append(float(match.group(2)))
+    missing = [corner for corner, found in values.items() if not found]
+    if missing:
+        raise MeasureError(f"no {name} figure at {', '.join(missing)}")
+    return values
+
+
+def worst_ref_loss(text):
+    """ready's latest fall after the last reference edge over every corner's cases (ns)."""
+    return max(max(found) for found in corner_figures(text, "ref_loss_fall_ns").values())
+
+
+def worst_pulse_margin(text):
+    """The least of ready's rise less the re-lock after a short en pulse over the corners (us)."""
+    return min(min(found) for found in corner_figures(text, "pulse_ready_margin_us").values())
+
+
 def bench_main():
     folder = work_folder("bench")
     bench = os.path.join(ROOT, "benches", "lockdet_bench.sv")
@@ -131,9 +158,13 @@ def bench_main():
     program = compile_bench(folder, "lockdet_bench", includes + [bench])
     text = run(["vvp", "-n", program], folder, "lockdet_bench.log", 1800)
     failures = bench_result(text)
+    ref_loss = worst_ref_loss(text)
+    margin = worst_pulse_margin(text)
     for line in sorted(re.findall(r"^case .*$", text, re.MULTILINE)):
         print(line)
     print(f"failures = {failures}")
+    print(f"ref_loss_fall_ns = {ref_loss:.3f}")
+    print(f"pulse_ready_margin_us = {margin:.4f}")
     return 0
 
 
@@ -178,7 +209,7 @@ def flow_main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not os.path.isfile(os.path.join(flow_home, "Makefile")):
         raise MeasureError("FLOW_HOME does not hold the flow")
-    work = os.path.join(ROOT, "build", "lockdet_flow")
+    work = os.path.join(work_folder("flow"), "work")
     shutil.rmtree(work, ignore_errors=True)
     os.makedirs(work)
     env = dict(os.environ, LOCKDET_ROOT=ROOT)
