@@ -208,3 +208,68 @@ Held after the loop first locked on the schematic. The landed circuit was read a
      - M
      - A loop-gain bench for vco_ctrl's amplifier with the ring's gates as load, and a settling figure for the bias after enable.
      - ``vco_ctrl_stability`` (own): 58.5, 60.4 and 57.0 degrees in the CI of commit 59c65f7, after the load change for input headroom (60.3, 61.5 and 59.5 before; schematic) over vctrl 0.45 to 0.75 V (vco_ctrl_loop). ``bias_settle`` (own, at most 300 ns into a 2% band): 121.8, 209.3 and 138.5 ns (bias_enable).
+
+Review of the retention-sleep plan
+----------------------------------
+
+Held before the retention sleep was built, on the plan's sleep section against the built netlists, the model's loop parameters and the last CI's run times, by reading and hand calculation (rows 1 to 5). Rows 6 and 7 came from whole-loop runs of the built macro (the reference stopped while locked, and en dropped for 30 ns after ready rose), and rows 8 to 10 from a reading of the detector, the stop block and the model, with the rail's fall in row 8 checked on transistors. Rows 1, 2, 4 and 5 belong to the retention sleep, which is not built yet, so their checks do not exist yet (``retention_sleep`` in signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 30 28
+
+   * - #
+     - Failing case
+     - Sev
+     - Fix
+     - Covered by
+   * - 1
+     - Re-lock with a random wake phase. The PFD and dividers leave reset with the ring, so the first phase error is up to a reference period, and at slow it takes about 1.5 us to fall under the 0.5 ns that a 500 ppm window allows.
+     - S
+     - Phase-aligned wake: the ring leaves reset first, div4 and the PFD leave reset together on a ref_ck edge.
+     - Not built. ``sleep_relock`` (own) at every corner at the worst wake phase found on the model.
+   * - 2
+     - Gate tunnelling at typical. An inverted thin-oxide gate on a retained node (the pump buffer's 16 um2 input pair) draws tens of pA, which alone breaks a 30 ms retention at tt.
+     - S
+     - Thin-oxide gates in inversion come off the retained nodes in sleep; each device that reconnects at wake is budgeted for its charge.
+     - Not built. ``sleep_droop_long`` at tt and ``sleep_droop`` at fast (own).
+   * - 3
+     - CI budget. 202 user-minutes at the last landing, plus about 60 for the sleep benches, against 180.
+     - S
+     - pll_lock at reltol = 1e-3, cheaper block runs, pll_off and vco_tune at a coarser step, lockdet_pwr at reltol = 3e-4 (design notes, Bench run time). idd_sleep is to join pll_off and the sleep pulses disable_pulse.
+     - CI user time recorded in the README: 156.1 minutes of user time and 34.8 of wall time on 8 cores in the CI of commit ca053ce, against 202.2 at the landing before (183.7 on a clean clone of 650d887). That meets 180 but not the 140 that would leave room for the re-lock bench.
+   * - 4
+     - The model's re-lock against transistors. A 5 ns error in the first fb_ck edge moves a 0.9 us re-lock by 19%, and the model's ring start delay was measured from the floor current.
+     - M
+     - The re-lock bench measures the wake delays from a retained start and runs the model at the same wake phase.
+     - Not built. ``sleep_model_error`` (own) at every corner.
+   * - 5
+     - A reference gap at sleep entry or exit sinks about 0.5 pC a missing period, the whole 1 ms droop allowance at fast.
+     - M
+     - A port rule: ref_in runs until sleep rises and is running again before sleep falls.
+     - Not built. Datasheet port table and the model's sleep cases.
+   * - 6
+     - Reference lost while locked. clk_out fell from 48 to 22 MHz within 100 ns, and ready stayed high 0.87 us, because the fb-domain watchdog waited 7 stretching fb_ck cycles behind its synchroniser.
+     - S
+     - A half-cycle synchroniser on the reference toggle and a timeout of one fb_ck cycle, so ready falls at the first fb_ck cycle without a reference edge. The datasheet states the reference's 500 ppm tolerance.
+     - ``ready_ref_loss`` (own, at most 300 ns): 143.6 ns worst, 64.7 to 143.6 ns over the three corners' parameters, against 0.87 us before, in the CI of commit ca053ce (lockdet_bench, the reference stopped low and high while locked, RTL around the model at each corner's parameters). The transistor loop with the reference stopped was not run again.
+   * - 7
+     - en falls while ready is high. The isolation NAND's stack node was parked at vss by a device on enb, so with en low the gate was an inverter of ready_raw, and ready stayed low only because the ready_raw clamp beat the detector's output stage. The co-simulated detector's ideal bridge showed a full pulse.
+     - M
+     - en's device next to the output, ready_raw's below it, the park between them. The bridge drives ready_raw through the pull-up of the detector's last cell (sg13g2_and2_1, 2.90 kOhm at typ from its Liberty).
+     - ``lockdet_ready_disable`` (own, at most 0.1 V) at every corner, with the kit's sg13g2_and2_1 on the collapsing rail holding ready_raw high: 19 to 21 uV at tt, slow and fast in the CI of commit ca053ce (lockdet_disable, transistors). With the old stack order the same bench reads 1.20 V at tt. No other gate on the always-on supply takes an input from the switched rail.
+   * - 8
+     - A short en pulse cut the detector's rail but never reset it, so ready could rise while the loop re-acquired.
+     - S
+     - The header and the rail's pull-down follow the stop block's run, so the rail drops only once hold is high, and the detector resets on hold or not en. The model does the same.
+     - ``lockdet_rail_short_pulse``, ``lockdet_hold_short_pulse`` and ``lockdet_ready_short_pulse`` (own) at every corner, en low 15 ns between two falls of clk_out: rail at least 99.45% of vddd, hold at most 68 uV and ready at most 27 uV over the three corners, against a rail of 10 mV at tt and 154 mV at slow before (lockdet_disable, transistors, CI of commit ca053ce). ``lockdet_ready_relock`` (own, at least 1.667 us): 1.975 us at every corner (lockdet_pulse, detector as gate netlist through d_cosim). ``ready_en_pulse`` (own, at least 0): 1.063 us least, 1.063 to 1.208 us over the three corners' parameters (lockdet_bench, model).
+   * - 9
+     - The model restarted a ring that never stopped after a short en pulse, so clk_out held its level about 100 ns.
+     - M
+     - The wake leaves at once when hold stayed low.
+     - lockdet_bench's en_pulse_15ns cases check that the model's ring neither stops nor restarts.
+   * - 10
+     - The model woke only on an edge of en, so en tied high at time 0 depended on the simulator's process order.
+     - M
+     - The model waits on en's level in a loop.
+     - The datasheet's example (model/chip_tb.sv) runs in Icarus and in Verilator 5 in the project's tests and prints the same lines.

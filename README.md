@@ -1,6 +1,6 @@
 # Fast-wake 48 MHz PLL on IHP SG13G2
 
-A clock-multiplier macro for an image sensor that sleeps between frames. It takes a 24 MHz reference and an enable, gives a 48 MHz clock with a 50% duty cycle within 6 us of enable, and raises ready once its lock detector has seen the loop locked. A two-cell differential ring runs near 96 MHz inside a divide-by-four loop, and a toggle flip-flop outside the loop makes the 48 MHz output from rising VCO edges alone. While en is low every block is off, the loop filter is discharged, the detector's rail is switched off and every node sits at a rail.
+A clock-multiplier macro for an image sensor that sleeps between frames. It takes a 24 MHz reference and an enable, gives a 48 MHz clock with a 50% duty cycle within 6 us of enable, and raises ready once its lock detector has seen the loop locked. A two-cell differential ring runs near 96 MHz inside a divide-by-four loop, and a toggle flip-flop outside the loop makes the 48 MHz output from rising VCO edges alone. While en is low every block is off, the loop filter is discharged, the detector's rail is switched off and every node sits at a rail. The real-number model runs in Icarus and in Verilator 5.
 
 ```
  ref_in --[refbuf]--ref_ck--+-----------------------------------------+
@@ -12,29 +12,32 @@ A clock-multiplier macro for an image sensor that sleeps between frames. It take
                             +------fb_ck-------[div4]-+--------------------------+--> fb_ck to lockdet
  en --[stop]--run--[bias: beta multiplier, start-up, supply lockout]--> ib_cp, ib_vco, ib_buf, hold_raw
        hold_raw and clk_out --[stop]--> hold (to pfd, ring, dividers, lockdet)
- vddd --[lockdet_pwr: header switch, on while en]--> vddd_sw
+ vddd --[lockdet_pwr: header switch, on while run]--> vddd_sw
 ```
 
 The datasheet, doc/datasheet.md, gives the sequence, ready's rule, every row of the sign-off with its source and the main curves. The VCO core is drawn (doc/vco_core_layout.png) and every bench that holds it simulates its extracted netlist.
 
 ## Results
 
-These figures come from `signoff run signoff/pll.toml` inside `bash .ci/run` on a clean clone of commit 57fef3c with an empty HOME. "Extracted core" means the VCO core from its drawn layout (capacitance only) and every other block from its schematic with estimated wire loads, although signoff's own row lines say "on the schematic". The lock detector runs as its synthesised gate netlist in Icarus through d_cosim inside pll_lock, and as the kit's stdcell transistors in pll_off.
+These figures come from `signoff run signoff/pll.toml` inside `bash .ci/run` on a clean clone of commit ca053ce with an empty HOME. "Extracted core" means the VCO core from its drawn layout (capacitance only) and every other block from its schematic with estimated wire loads, although signoff's own row lines say "on the schematic". The lock detector runs as its synthesised gate netlist in Icarus through d_cosim inside pll_lock, and as the kit's stdcell transistors in pll_off.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
 | Lock time from enable (us) | at most 6 | 2.84 | 3.82 | 2.05 | extracted core |
-| Error over the last 1 us window of 8 us (ppm) | at most 500 | 0.48 | 0.17 | 4.29 | extracted core |
-| clk_out duty cycle (%) | 48 to 52 | 49.79 | 49.73 | 49.84 | extracted core |
-| Locked supply current (uA) | at most 800 at tt | 169.6 | | | extracted core |
-| ready after lock (us, own) | 0 to 2 | 1.17 | 1.27 | 1.17 | extracted core, detector as gate netlist |
-| Model lock time against the transistors' (%) | at most 20 | 0.01 | 3.25 | 2.04 | real-number model |
-| Disabled supply current, detector included (nA) | at most 1000 at fast | | | 376.2 | extracted core, detector as stdcell transistors |
+| Error over the last 1 us window of 8 us (ppm) | at most 500 | 2.86 | 1.08 | 3.55 | extracted core |
+| clk_out duty cycle (%) | 48 to 52 | 49.82 | 49.73 | 49.86 | extracted core |
+| Locked supply current (uA) | at most 800 at tt | 169.3 | | | extracted core |
+| ready after lock (us, own) | 0 to 2 | 1.17 | 1.19 | 1.29 | extracted core, detector as gate netlist |
+| ready's fall after the reference stops (ns, own) | at most 300 | 143.6, worst of the three corners | | | real-number model with the detector's RTL |
+| ready's rise after the re-lock that follows a 15 ns en pulse (us, own) | at least 0 | 1.063, least of the three corners | | | real-number model with the detector's RTL |
+| ready's highest level after en falls, ready_raw held high (V, own) | at most 0.1 | 1.9e-5 | 2.1e-5 | 1.9e-5 | schematic, output cell as stdcell transistors |
+| Model lock time against the transistors' (%) | at most 20 | 0.02 | 3.24 | 2.04 | real-number model |
+| Disabled supply current, detector included (nA) | at most 1000 at fast | | | 378.3 | extracted core, detector as stdcell transistors |
 | Bias at 90% after enable (ns) | at most 300 | 111.4 | 194.7 | 56.4 | schematic |
 | VCO at vctrl = 0.35 V (MHz) | at most 80 | 46.7 | 35.5 | 63.6 | extracted core |
-| VCO at vctrl = 0.85 V (MHz) | at least 115 | 161.6 | 130.8 | 192.7 | extracted core |
-| Loop phase margin (deg) | at least 45 | 54.4 | 56.1 | 51.3 | loop model on transistor block runs |
-| Jitter, 1 kHz to 20 MHz (ps, stretch) | at most 52 | **69.0** | **146.4** | **56.5** | model estimate from .noise, missed |
+| VCO at vctrl = 0.85 V (MHz) | at least 115 | 161.3 | 130.8 | 192.5 | extracted core |
+| Loop phase margin (deg) | at least 45 | 54.5 | 56.1 | 51.3 | loop model on transistor block runs |
+| Jitter, 1 kHz to 20 MHz (ps, stretch) | at most 52 | **69.2** | **146.4** | **56.5** | model estimate from .noise, missed |
 | Static phase offset, 3 sigma of 30 samples (ps, stretch) | reported | 97.0 to 122.2 | | | real-number model on cp_match's samples |
 
 signoff's verdict on that run was SIGNOFF PASS for all three configurations, with the jitter row reported as a missed stretch row.
@@ -68,8 +71,8 @@ Each analog block is one hand-written SPICE file under `spice/`, and `spice/pll.
 | vco_core | Two current-starved latch cells in a ring, reset into a state with one pending transition, 15 fF MIM on each ring node, four equal buffers, a TSPC divide-by-two with clears and a four-stage clk_out driver. Drawn by `layout/vco_core.py` |
 | div4 | Two TSPC toggle stages with clears |
 | stop | A flip-flop on clk_out's falling edge samples not en, so hold rises only after clk_out falls. Once the bias's own hold has been high for about 200 ns it follows not en without a clock, so a stalled ring cannot keep the macro awake |
-| lockdet | `rtl/lockdet.sv` on sg13g2_stdcell, on the switched rail vddd_sw: windows of W = 8 reference cycles, the fb_ck count crossing as a 4-bit Gray code sampled on ref_ck's falling edge through two flip-flops, ready after K = 5 good windows and dropped on the first bad cycle, reset from hold through a synchroniser in each domain, and a watchdog in each domain. Yosys maps it to 40 flip-flops and 71 gates (`make lockdet`) |
-| lockdet_pwr | A thick-oxide PMOS header (100 um, L = 0.45 um) from vddd to vddd_sw while en is high, 2 pF of MIM on the rail, a pull-down while en is low, and an isolation NAND on the always-on supply that holds ready low with no crowbar path while the rail is down |
+| lockdet | `rtl/lockdet.sv` on sg13g2_stdcell, on the switched rail vddd_sw: windows of W = 8 reference cycles, the fb_ck count crossing as a 4-bit Gray code sampled on ref_ck's falling edge through two flip-flops, ready after K = 5 good windows and dropped on the first bad cycle, reset from hold or en low through a synchroniser in each domain, a watchdog in the ref_ck domain for a stalled fb_ck, and in the fb_ck domain a check for a reference edge in every fb_ck cycle through a half-cycle synchroniser. Yosys maps it to 36 flip-flops and 59 other cells (`make lockdet`) |
+| lockdet_pwr | A thick-oxide PMOS header (100 um, L = 0.45 um) from vddd to vddd_sw while the stop block's run is high, 2 pF of MIM on the rail, a pull-down while run is low, and an isolation NAND on the always-on supply, with en's device next to its output, that holds ready low while en is low whatever ready_raw does |
 
 doc/design_notes.md keeps the failures met while designing, and doc/design_review.rst the reviews of the plan and of the built design.
 
@@ -79,20 +82,23 @@ The detector's checks run in Icarus and in the kit's stock OpenROAD flow, all in
 
 | Check | Figure | Bench |
 |---|---|---|
-| Self-checking bench around the model: 36 cases (normal lock at the three corners' parameters with hold's release swept across a window, power-up with en high, reference stopped, VCO stalled, fb_ck 1% off, en toggled during acquisition, the reference-to-feedback offset swept through zero) | 0 failures; ready 1.02 to 1.33 us after lock | lockdet_bench (Icarus, RTL) |
+| Self-checking bench around the model: 45 cases (normal lock at the three corners' parameters with hold's release swept across a window, power-up with en high, reference stopped, the reference stopped low and high while locked at each corner, VCO stalled, fb_ck 1% off, en toggled during acquisition, en low for 15 ns while locked at each corner, the reference-to-feedback offset swept through zero) | 0 failures; ready 1.125 to 1.292 us after lock; ready falls 64.7 to 143.6 ns after the reference stops; ready rises 1.063 to 1.208 us after the re-lock that follows a 15 ns en pulse | lockdet_bench (Icarus, RTL) |
 | Unknown outputs after reset, RTL and gate netlist | 0 | lockdet_reset (Icarus) |
 | Routing violations, stock flow, slow and fast with a 5% derate | 0 | lockdet_flow |
-| Setup and hold slack, slow | 19.34 and 0.552 ns | lockdet_flow |
-| Setup and hold slack, fast | 20.10 and 0.092 ns | lockdet_flow |
-| Header drop at the detector's peak current, slow | 6.28 mV | lockdet_pwr (stdcell transistors) |
-| vddd_sw up after en, slow | 8.8 ns | lockdet_pwr |
-| Switch and isolation leakage with en low, fast | 6.12 nA | lockdet_pwr_leak |
+| Setup and hold slack, slow | 1.376 and 0.569 ns | lockdet_flow |
+| Setup and hold slack, fast | 2.210 and 0.110 ns | lockdet_flow |
+| Header drop at the detector's peak current, slow | 5.89 mV | lockdet_pwr (stdcell transistors) |
+| vddd_sw up after en, slow | 8.5 ns | lockdet_pwr |
+| Switch and isolation leakage with en low, fast | 7.14 nA | lockdet_pwr_leak |
+| ready's highest level from 1 ns after en falls, four disables with ready_raw held high by a sg13g2_and2_1 on the collapsing rail, worst corner | 21 uV | lockdet_disable (transistors) |
+| en low 15 ns between two falls of clk_out: vddd_sw's lowest level, hold's highest, ready's highest, worst corner | 99.45%, 68 uV, 27 uV | lockdet_disable (transistors) |
+| ready low after that pulse, with ideal locked clocks | 1.975 us (at least 1.667) | lockdet_pulse (gate netlist through d_cosim) |
 
-The planted fault lockdet_window_not_cleared (a patch that keeps the good-window counter from clearing on a bad window) fails lockdet_bench.
+The setup slack is set by the 3 ns that the flow allows the reference watchdog's first stage, so that it keeps at least 17 ns of the half period to resolve. The figures are from the CI of commit ca053ce. The planted fault lockdet_window_not_cleared (a patch that keeps the good-window counter from clearing on a bad window) fails lockdet_bench.
 
 ## Real-number model
 
-`model/pll_model.sv` models the whole macro for chip simulation, with ready from the detector's own RTL. model/README.md gives its equations, and model/pll_params_tt.svh, _slow and _fast hold each corner's parameters. pll_lock measures every parameter from block runs at its corner inside the same command bench, writes the parameter file into its run folder, runs the model and compares the model's lock time with the transistors' (model_error_pct). The committed parameter files are copies from the pll_lock runs named on their first lines. `make model-long` runs the model for 200 us at every corner with the reference's phase stepped and en toggled (doc/model_long.md).
+`model/pll_model.sv` models the whole macro for chip simulation, with ready from the detector's own RTL. model/README.md gives its equations, and model/pll_params_tt.svh, _slow and _fast hold each corner's parameters. pll_lock measures every parameter from block runs at its corner inside the same command bench, writes the parameter file into its run folder, runs the model and compares the model's lock time with the transistors' (model_error_pct). The committed parameter files are copies from the pll_lock runs named on their first lines. `make model-long` runs the model for 200 us at every corner with the reference's phase stepped and en toggled (doc/model_long.md). The datasheet's chip-simulation example, model/chip_tb.sv, runs in Icarus and in Verilator 5 (`--binary --timing`) in the unit tests, and both print the same lines.
 
 ## VCO core layout
 
@@ -109,34 +115,34 @@ The wiring figures are from `signoff run signoff/vco_core.toml` and its extracte
 
 ## Disabled current and loop figures
 
-pll_off runs a second copy of the top level with one ammeter a block. Its share of the disabled current at fast (ff, 1.32 V, 85 C), in the CI of commit 57fef3c, with the detector's stdcell transistors behind its switch:
+pll_off runs a second copy of the top level with one ammeter a block. Its share of the disabled current at fast (ff, 1.32 V, 85 C), in the CI of commit ca053ce, with the detector's stdcell transistors behind its switch:
 
 | Block | nA |
 |---|---|
 | bias | 37.7 |
-| stop | 13.5 |
-| refbuf | 43.5 |
+| stop | 13.6 |
+| refbuf | 44.5 |
 | pfd | 58.7 |
 | cp | 39.6 |
 | lpf | 3.2 |
 | vco_ctrl | 60.9 |
 | vco_core | 91.6 |
 | div4 | 21.2 |
-| lockdet_pwr (switch and isolation) | 5.1 |
+| lockdet_pwr (switch and isolation) | 6.2 |
 | lockdet (from vddd, rail off) | 0.9 |
-| Sum | 376.0 |
+| Sum | 378.2 |
 
 loop_pm gives the loop parameters that the phase margin and the loop plot use (same CI, extracted core):
 
 | Loop figure | tt | slow | fast |
 |---|---|---|---|
 | Lock point vctrl (V) | 0.549 | 0.651 | 0.466 |
-| Kvco at vco_ck (MHz/V) | 232 | 180 | 279 |
+| Kvco at vco_ck (MHz/V) | 231 | 180 | 279 |
 | Pump up / down (uA) | 10.12 / 10.21 | 8.51 / 8.50 | 11.99 / 11.89 |
-| Loop delay (ns) | 0.63 | 1.02 | 0.46 |
+| Loop delay (ns) | 0.62 | 1.02 | 0.46 |
 | vco_ctrl pole (MHz) | 72 | 83 | 63 |
 | Crossover (MHz) | 1.30 | 0.94 | 1.67 |
-| Phase margin (deg) | 54.4 | 56.1 | 51.3 |
+| Phase margin (deg) | 54.5 | 56.1 | 51.3 |
 
 doc/loop_gain.png plots the open-loop gain and phase at the three corners.
 
@@ -156,8 +162,9 @@ doc/loop_gain.png plots the open-loop gain and phase at the three corners.
 
 | Key | What is open |
 |---|---|
-| jitter_estimate | The stretch row for jitter (at most 52 ps) is missed: the model estimate from .noise gives 69.0, 146.4 and 56.5 ps at tt, slow and fast. Three attempts are recorded in doc/design_notes.md; the best (a wider loop and larger switching devices together) gave 40.1, 57.3 and 36.4 ps on the schematic cell, still missing at slow, and was not adopted |
+| jitter_estimate | The stretch row for jitter (at most 52 ps) is missed: the model estimate from .noise gives 69.2, 146.4 and 56.5 ps at tt, slow and fast. Three attempts are recorded in doc/design_notes.md; the best (a wider loop and larger switching devices together) gave 40.1, 57.3 and 36.4 ps on the schematic cell, still missing at slow, and was not adopted |
 | stop_cases | The supply lockout's direct path to hold cuts a clk_out pulse to 16 to 22% of a period at tt and fast when the supply dips below the trip (make stop-cases) |
+| retention_sleep | The retention sleep is not built yet: its port, the filter's isolation, the phase-aligned wake, its rows and its planted fault |
 | tool_row_wording | tool: signoff's row lines say "on the schematic" for rows whose figures come from the extracted core or the real-number model. The datasheet's Source column gives the netlist or model of each row |
 
 ## Building and testing
@@ -182,4 +189,6 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Pytho
 
 ## Run times
 
-The whole CI of commit 57fef3c (`bash .ci/run` on a clean clone with an empty HOME, on this machine's 8 cores with eight simulations at once) exited 0 in 47.1 minutes of wall time and 202.2 minutes of user time: 219 unit tests passed, crossings SIGNOFF PASS, pll SIGNOFF PASS (50 of 50 rows, jitter reported as a missed stretch row, four of four faults caught), vco_core SIGNOFF PASS. That user time is above the 180 minutes that a 2-core machine has within its 120-minute limit, so the CI budget is missed and listed in `signoff/pending` (ci_time). Most of it is pll_lock, whose 8 us transistor run took 34 to 37 minutes a corner. In a CI of commit 2cba512 pinned to two otherwise idle cores (`taskset`, so signoff ran two simulations at once), the transistor runs took 34.5 (slow) and 36.4 minutes (tt), so the time is the run's own and not contention. Its acquisition is cheap and its locked part is not: a 1.6 us run took 5.0 minutes of one core, and the same run with the detector replaced by a resistor 4.9 minutes, so the co-simulated detector costs little. The other large benches were lockdet_pwr (14 minutes at slow), vco_tune (10 minutes for all corners), disable_pulse, jitter and pll_off (8 to 9 minutes each), and the four faults about 10 minutes.
+The whole CI of commit ca053ce (`bash .ci/run` on a clean clone with an empty HOME and shared/ beside it, on this machine's 8 cores) exited 0 in 34.8 minutes of wall time and 156.1 minutes of user time (1.3 minutes of system time): 267 unit tests passed, crossings SIGNOFF PASS, pll SIGNOFF PASS (57 of 57 rows, jitter reported as a missed stretch row, four of four faults caught), vco_core SIGNOFF PASS (one fault caught). crossings and vco_core ran beside pll on one core each. A second clean-clone CI, of commit e286e06 (documents only changed since ca053ce), exited 0 in 33.5 minutes of wall time and 155.1 of user time with the same verdicts. That is within the 180 user-minutes that a 2-core machine has within its 120-minute limit, but above the 140 that would leave room for the retention sleep's re-lock bench (about 40 user-minutes), so that stage needs a further cut of about 16 minutes.
+
+Most of the time is still pll_lock, whose 8.1 us transistor run (168,264 points at tt) takes about 23 minutes of one core a corner at reltol = 1e-3, against 30 at 1e-4. Its step limit of 50 ps sets the point count. A 100 ps limit would cut it to about 14 minutes but stops with timestep too small at fast. The cuts of this CI against the CI of commit 57fef3c (202.2 user-minutes) and a clean clone of 650d887 (183.7) are in doc/design_notes.md (Bench run time), each with its runs and its figures before and after at every corner: pll_lock, the model's block runs, loop_pm_tune (loop_pm and jitter), vco_tune and pll_off at a looser reltol or a coarser step, and lockdet_pwr at reltol = 3e-4. The new benches for ready cost about 5 minutes (lockdet_pulse about 1.2 minutes a corner, lockdet_disable 16 s a corner), and the model's Verilator test about 10 s.

@@ -16,7 +16,7 @@ A two-cell differential ring runs near 96 MHz inside a divide-by-four charge-pum
                             +------fb_ck-------[div4]-+--------------------------+--> fb_ck to lockdet
  en --[stop]--run--[bias: beta multiplier, start-up, supply lockout]--> ib_cp, ib_vco, ib_buf, hold_raw
        hold_raw and clk_out --[stop]--> hold (to pfd, ring, dividers, lockdet)
- vddd --[lockdet_pwr: header switch, on while en]--> vddd_sw
+ vddd --[lockdet_pwr: header switch, on while run]--> vddd_sw
 ```
 
 | Block | Function |
@@ -30,14 +30,14 @@ A two-cell differential ring runs near 96 MHz inside a divide-by-four charge-pum
 | vco_ctrl | Forces vctrl across a 47 kOhm rppd into the ring's control mirror, with a floor current so the ring runs at vctrl = 0 |
 | vco_core | Two current-starved latch cells, buffers, the divide-by-two and the clk_out driver (drawn, simulated extracted) |
 | div4 | Two TSPC toggle stages, fb_ck = vco_ck / 4 |
-| lockdet | Lock detector, 40 flip-flops and 71 gates of sg13g2_stdcell on the switched rail vddd_sw |
-| lockdet_pwr | Thick-oxide header switch, rail pull-down and the always-on isolation gate for ready |
+| lockdet | Lock detector, 36 flip-flops and 59 other cells of sg13g2_stdcell on the switched rail vddd_sw, reset by hold or by en low |
+| lockdet_pwr | Thick-oxide header switch and rail pull-down that follow the stop block's run, and the always-on isolation gate that holds ready low while en is low |
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| ref_in | input | 24 MHz CMOS reference, 0 to vdd, from a 50 ohm source with 1 ns edges |
+| ref_in | input | 24 MHz CMOS reference within 500 ppm, 0 to vdd, from a 50 ohm source with 1 ns edges |
 | en | input | Enable, active high, asynchronous |
 | clk_out | output | 48 MHz, 50% duty cycle, into up to 100 fF; low while disabled |
 | ready | output | High once the lock detector has seen K good windows in a row; low while disabled; into up to 100 fF |
@@ -51,22 +51,24 @@ A two-cell differential ring runs near 96 MHz inside a divide-by-four charge-pum
 |---|---|
 | Supply vdd and vddd | 1.08 to 1.32 V |
 | Junction temperature | -40 to 85 C |
-| Reference | 24 MHz, 0 to vdd, 1 ns edges, 50 ohm source |
+| Reference | 24 MHz within 500 ppm, 0 to vdd, 1 ns edges, 50 ohm source |
 | clk_out and ready load | 100 fF each |
 | Corners signed off | tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives) |
 | Crossings checked | ss at -40 C and 1.08 V with bcs passives, ff at 85 C and 1.08 V with wcs passives |
 
 ## Sequence and idle states
 
-While en is low the bias, the ring's footer, the pump and its buffer are off, refbuf blocks the reference at its first gate, both filter nodes sit at vss, vddd_sw is discharged and ready is held low by the isolation gate. hold resets the PFD, holds the ring in a known state with one pending transition, clears every divider and holds the lock detector in reset.
+While en is low the bias, the ring's footer, the pump and its buffer are off, refbuf blocks the reference at its first gate, both filter nodes sit at vss, vddd_sw is discharged and ready is held low by the isolation gate. hold resets the PFD, holds the ring in a known state with one pending transition, clears every divider and holds the lock detector in reset. en low also resets the detector directly.
 
-When en rises, the filter switches release, the header switch powers vddd_sw within a few nanoseconds, and the bias starts. hold falls once the bias core runs and the supply is above the lockout's trip, typically 110 ns after en (195 ns at slow). The ring starts at the bottom of its range on its floor current, the PFD pumps up and the loop charges the filter until fb_ck matches ref_ck. The lock detector leaves reset through its synchronisers and counts windows.
+When en rises, the filter switches release, the stop block raises run, the header switch powers vddd_sw within a few nanoseconds, and the bias starts. hold falls once the bias core runs and the supply is above the lockout's trip, typically 110 ns after en (195 ns at slow). The ring starts at the bottom of its range on its floor current, the PFD pumps up and the loop charges the filter until fb_ck matches ref_ck. The lock detector leaves reset through its synchronisers and counts windows.
 
-When en falls, the stop block lets the loop run on until clk_out's next falling edge and only then raises hold, so the last clk_out pulse before a stop and the first after a wake are full width (at least 43.7% of the period over nine disable phases, disable_pulse). If the ring has stalled, the stop block raises hold on its own about 200 ns after en falls.
+When en falls, ready goes low at once and the detector is reset. The stop block lets the loop run on until clk_out's next falling edge and only then raises hold and lowers run, which also switches off the detector's rail, so the last clk_out pulse before a stop and the first after a wake are full width (at least 43.7% of the period over nine disable phases, disable_pulse). If the ring has stalled, the stop block raises hold on its own about 200 ns after en falls.
 
 If the supply ramps with en already high, the lockout keeps hold high until vdd passes its trip, between 0.82 and 0.96 V over corners and mismatch, so the ring never latches at a supply where it cannot oscillate.
 
-If the reference stops with en high, the pump drives vctrl to vss and the ring drops to its floor frequency (16 MHz at slow). The lock detector's fb_ck domain sees that the reference has stopped and drops ready.
+If the reference stops with en high, the pump steps vctrl down by Icp R at once and then drives it to vss, and the ring drops towards its floor frequency (16 MHz at slow). The lock detector's fb_ck domain looks for a reference edge in every fb_ck cycle and drops ready at the first cycle without one.
+
+An en pulse shorter than a clk_out period, which ends before clk_out's next fall, leaves hold low, the ring running and the detector's rail up (at least 99.4% of vddd, lockdet_disable). It still discharges the filter partly for its duration, so the loop re-acquires. ready goes low at once, the detector is reset, and ready rises again only after K good windows.
 
 ## Ready
 
@@ -77,10 +79,13 @@ The lock detector counts in windows of W = 8 reference cycles. fb_ck drives a 4-
 | en low | low at once (isolation gate), and the detector's rail is off |
 | en rises | low until K good windows after hold falls: at least 40 reference cycles (1.67 us) plus about 8 cycles of synchronisers |
 | fb_ck stalls (ring stopped) | falls within 3 reference cycles |
-| ref_in stops | falls within 9.5 fb_ck cycles (fb_ck-domain watchdog); rises again 47 to 49 cycles after the reference returns |
+| ref_in stops | falls at the first fb_ck cycle without a reference edge, within 300 ns of the last reference edge; rises again 47 to 49 cycles after the reference returns |
+| en low for less than a clk_out period | low at once, the detector reset; rises again K good windows after en returns, after the loop is back within 500 ppm |
 | fb_ck 1% off | falls within 53 reference cycles |
 
-The promise is that ready never rises before clk_out is within 500 ppm of 48 MHz (the lock time's definition) and always rises within 2 us after it. lockdet_bench checks it on the real-number model at each corner's parameters, with hold's release swept across one window, from power-up with en high and with en toggled during acquisition: ready rose 1.02 to 1.33 us after lock in every case (RTL around the model, failures = 0). pll_lock checks it on the transistor loop with the detector's synthesised netlist as logic: ready rose 1.167, 1.271 and 1.167 us after lock at tt, slow and fast (ready_after_lock, CI of commit 57fef3c, schematic blocks with the extracted core).
+The promise is that ready never rises before clk_out is within 500 ppm of 48 MHz (the lock time's definition) and always rises within 2 us after it. lockdet_bench checks it on the real-number model at each corner's parameters, with hold's release swept across one window, from power-up with en high, with en toggled during acquisition and after an en pulse of 15 ns while locked: ready rose 1.125 to 1.292 us after lock in every lock case and 1.063 to 1.208 us after the re-lock that follows the pulse (RTL around the model, failures = 0). With the reference stopped while locked, ready fell 64.7 to 143.6 ns after the last rising reference edge over the three corners' parameters. pll_lock checks the promise on the transistor loop with the detector's synthesised netlist as logic: ready rose 1.167, 1.188 and 1.292 us after lock at tt, slow and fast (ready_after_lock, CI of commit ca053ce, schematic blocks with the extracted core).
+
+ready compares fb_ck with the reference, not with an absolute frequency. With a reference more than 500 ppm off 24 MHz the loop follows it, and ready rises while clk_out is outside the 500 ppm window around 48 MHz, so ready's promise holds only for a reference within 500 ppm.
 
 ready follows frequency, not phase. In the model's long record (doc/model_long.md) it stayed high through a quarter- and a half-period step of the reference, although clk_out left 500 ppm for 1 to 1.4 us, and it dropped on a three-quarter step only at tt and slow. With fb_ck held 1% off (a broken ring, which the loop itself cannot produce) it falls, but rises again for a while between cycle slips, because 40 cycles cannot see one slip in 100.
 
@@ -90,42 +95,42 @@ The table is written by `tools/datasheet.py` from the `spec/table.md` of a `sign
 
 <!-- results: written by tools/datasheet.py, do not edit by hand -->
 
-From the CI of commit 57fef3c (`bash .ci/run` on a clean clone with an empty HOME, SIGNOFF PASS).
+From the CI of commit ca053ce (`bash .ci/run` on a clean clone with an empty HOME, SIGNOFF PASS).
 
 | Row | Parameter | Limit | Worst | Unit | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| locks_tt | Whole loop locked at typical: 48 MHz error over the last 1 us window of the 8 us run (transistors) | at most 500 | 0.4763 | ppm | tt | 0.4763 to 0.4763 | schematic, extracted core | met |
-| locks | Whole loop locked: 48 MHz error over the last 1 us window of the 8 us run (transistors) | at most 500 | 4.288 | ppm | fast | 0.1694 to 4.288 | schematic, extracted core | met |
-| lock_time | Lock time from enable, filter discharged; output within 500 ppm over every later 1 us window (transistors, 8 us run) | at most 6 | 3.8196 | us | slow | 2.0484 to 3.8196 | schematic, extracted core | met |
-| duty | Output duty cycle at 48 MHz into 100 fF (extracted VCO core and divider once drawn) | at least 48, at most 52 | 49.73 | % | slow | 49.73 to 49.839 | schematic, extracted core | met |
-| idd_locked | Locked supply current, lock detector excluded (transistors) | at most 800 | 169.58 | uA | tt | 169.58 to 169.58 | schematic, extracted core | met |
+| locks_tt | Whole loop locked at typical: 48 MHz error over the last 1 us window of the 8 us run (transistors) | at most 500 | 2.856 | ppm | tt | 2.856 to 2.856 | schematic, extracted core | met |
+| locks | Whole loop locked: 48 MHz error over the last 1 us window of the 8 us run (transistors) | at most 500 | 3.5456 | ppm | fast | 1.0807 to 3.5456 | schematic, extracted core | met |
+| lock_time | Lock time from enable, filter discharged; output within 500 ppm over every later 1 us window (transistors, 8 us run) | at most 6 | 3.8198 | us | slow | 2.0485 to 3.8198 | schematic, extracted core | met |
+| duty | Output duty cycle at 48 MHz into 100 fF (extracted VCO core and divider once drawn) | at least 48, at most 52 | 49.733 | % | slow | 49.733 to 49.861 | schematic, extracted core | met |
+| idd_locked | Locked supply current, lock detector excluded (transistors) | at most 800 | 169.29 | uA | tt | 169.29 to 169.29 | schematic, extracted core | met |
 | bias_enable | Bias current at 90% of final after enable, supply settled (transistors) | at most 300 | 194.69 | ns | slow | 56.381 to 194.69 | schematic | met |
 | bias_ramp | Bias current at 90% of final after the supply passes 1.08 V on a 1 us ramp, enable high (transistors) | at most 300 | 26.949 | ns | slow | 0 to 26.949 | schematic | met |
 | bias_startup | Start-up of the self-biased reference on a 100 us supply ramp from a discharged state: 90% of final within 300 ns of the supply passing 1.08 V (transistors) | at most 300 | 0 | ns | tt | 0 to 0 | schematic | met |
-| vco_low | VCO frequency with the control node held at 0.35 V (extracted VCO core once drawn) | at most 80 | 63.555 | MHz | fast vctrl=0.35 | 35.515 to 63.555 | schematic, extracted core | met |
-| vco_high | VCO frequency with the control node held at 0.85 V (extracted VCO core once drawn) | at least 115 | 130.81 | MHz | slow vctrl=0.85 | 130.81 to 192.71 | schematic, extracted core | met |
-| phase_margin | Loop phase margin with the PFD's half-reference-period delay; Kvco and pump current from transistors (loop model) | at least 45 | 51.254 | deg | fast | 51.254 to 56.072 | loop model, transistor block runs | met |
+| vco_low | VCO frequency with the control node held at 0.35 V (extracted VCO core once drawn) | at most 80 | 63.554 | MHz | fast vctrl=0.35 | 35.535 to 63.554 | schematic, extracted core | met |
+| vco_high | VCO frequency with the control node held at 0.85 V (extracted VCO core once drawn) | at least 115 | 130.77 | MHz | slow vctrl=0.85 | 130.77 to 192.47 | schematic, extracted core | met |
+| phase_margin | Loop phase margin with the PFD's half-reference-period delay; Kvco and pump current from transistors (loop model) | at least 45 | 51.257 | deg | fast | 51.257 to 56.068 | loop model, transistor block runs | met |
 | pump_buffer_stability | Phase margin of the pump's unity-gain buffer with its load (transistors) | at least 45 | 69.308 | deg | slow | 69.308 to 75.062 | schematic | met |
-| idd_off | Disabled supply current, lock detector included, reference running (transistors) | at most 1000 | 376.18 | nA | fast | 376.18 to 376.18 | schematic, extracted core | met |
+| idd_off | Disabled supply current, lock detector included, reference running (transistors) | at most 1000 | 378.31 | nA | fast | 378.31 to 378.31 | schematic, extracted core | met |
 | pump_mismatch | Pump up/down current mismatch at the lock point, 3 sigma of 30 mismatch samples (transistors); reported | no limit | -4.4376 | % | tt, 3sigma of 30 samples | -4.4376 to 2.5301 | schematic | measured (stretch) |
 | static_phase_offset | Static phase offset that the real-number model takes from each mismatch sample's pump currents, 3 sigma (model) | no limit | 97.04 | ps | tt, 3sigma of 30 samples | 97.04 to 122.19 | real-number model | measured (stretch) |
-| model_lock_agreement | Lock time of the real-number model against transistors at the same corner, model parameters from block runs at that corner | at most 20 | 3.248 | % | slow | 0.0143 to 3.248 | real-number model against schematic, extracted core | met |
-| jitter | Integrated jitter 1 kHz to 20 MHz at the 48 MHz output: model estimate from .noise on one delay cell with its operating point held | at most 52 | 146.38 | ps | slow | 56.514 to 146.38 | model estimate from .noise | missed (stretch) |
+| model_lock_agreement | Lock time of the real-number model against transistors at the same corner, model parameters from block runs at that corner | at most 20 | 3.244 | % | slow | 0.0177 to 3.244 | real-number model against schematic, extracted core | met |
+| jitter | Integrated jitter 1 kHz to 20 MHz at the 48 MHz output: model estimate from .noise on one delay cell with its operating point held | at most 52 | 146.43 | ps | slow | 56.532 to 146.43 | model estimate from .noise | missed (stretch) |
 | lockdet_bench | Lock detector self-checking bench around the PLL model: failed checks | at most 0 | 0 |  | tt | 0 to 0 | RTL around the model | met |
 | lockdet_reset | Lock detector reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 to 0 | RTL and gate level | met |
 | lockdet_route | Lock detector through the stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 to 0 | routed layout, stock flow | met |
-| lockdet_setup_slow | Lock detector worst setup slack at the slow corner, 5% derate | at least 0 | 19.337 | ns | tt | 19.337 to 19.337 | routed layout, stock flow | met |
-| lockdet_hold_slow | Lock detector worst hold slack at the slow corner, 5% derate | at least 0 | 0.5518 | ns | tt | 0.5518 to 0.5518 | routed layout, stock flow | met |
-| lockdet_setup_fast | Lock detector worst setup slack at the fast corner, 5% derate | at least 0 | 20.095 | ns | tt | 20.095 to 20.095 | routed layout, stock flow | met |
-| lockdet_hold_fast | Lock detector worst hold slack at the fast corner, 5% derate | at least 0 | 0.0916 | ns | tt | 0.0916 to 0.0916 | routed layout, stock flow | met |
+| lockdet_setup_slow | Lock detector worst setup slack at the slow corner, 5% derate | at least 0 | 1.3758 | ns | tt | 1.3758 to 1.3758 | routed layout, stock flow | met |
+| lockdet_hold_slow | Lock detector worst hold slack at the slow corner, 5% derate | at least 0 | 0.5686 | ns | tt | 0.5686 to 0.5686 | routed layout, stock flow | met |
+| lockdet_setup_fast | Lock detector worst setup slack at the fast corner, 5% derate | at least 0 | 2.2098 | ns | tt | 2.2098 to 2.2098 | routed layout, stock flow | met |
+| lockdet_hold_fast | Lock detector worst hold slack at the fast corner, 5% derate | at least 0 | 0.1097 | ns | tt | 0.1097 to 0.1097 | routed layout, stock flow | met |
 | startup_residue | Start-up branch current left once the core runs, as a share of the core current (transistors) | at most 1 | 0.01493 | % | fast | 2.7501e-08 to 0.01493 | schematic | met |
-| vco_top | Smallest frequency rise between neighbouring points of a five-point sweep of vctrl from 0.85 V to vdd, with the ring still switching (extracted VCO core) | at least 0 | 9.2162 | MHz | slow vctrl=0.85 | 9.2162 to 28.198 | schematic, extracted core | met |
-| pump_headroom | Pump up current at the lock point plus and minus 0.2 V, the worse side, as a share of that at the lock point (transistors) | at least 90 | 97.731 | % | slow | 97.731 to 99.571 | schematic, extracted core | met |
-| pump_headroom_down | Pump down current at the lock point plus and minus 0.2 V, the worse side, as a share of that at the lock point (transistors) | at least 90 | 96.011 | % | fast | 96.011 to 99.146 | schematic, extracted core | met |
+| vco_top | Smallest frequency rise between neighbouring points of a five-point sweep of vctrl from 0.85 V to vdd, with the ring still switching (extracted VCO core) | at least 0 | 9.2872 | MHz | slow vctrl=0.85 | 9.2872 to 27.899 | schematic, extracted core | met |
+| pump_headroom | Pump up current at the lock point plus and minus 0.2 V, the worse side, as a share of that at the lock point (transistors) | at least 90 | 97.732 | % | slow | 97.732 to 99.571 | schematic, extracted core | met |
+| pump_headroom_down | Pump down current at the lock point plus and minus 0.2 V, the worse side, as a share of that at the lock point (transistors) | at least 90 | 96.011 | % | fast | 96.011 to 99.145 | schematic, extracted core | met |
 | pump_buffer_span | Phase margin of the pump's dummy-node buffer, worst over vctrl from 0.25 to 0.85 V, the three lock points plus and minus 0.2 V (transistors) | at least 45 | 69.308 | deg | slow | 69.308 to 75.04 | schematic | met |
 | pump_dummy_tracking | Dummy node against vctrl with the pump idle, worst over vctrl from 0.45 to 0.65 V, the three lock points (transistors) | at most 25 | 19.73 | mV | fast | 4.401 to 19.73 | schematic | met |
 | vco_ctrl_stability | Phase margin of the V-to-I amplifier loop with the ring's control gates as load, worst over vctrl from 0.45 to 0.75 V (transistors) | at least 45 | 56.984 | deg | fast | 56.984 to 60.359 | schematic, extracted core | met |
-| idd_off_analog | Disabled current of the analog blocks and stop, without the lock detector and its switch, from the share copy, reference running (transistors, extracted core) | at most 400 | 369.93 | nA | fast | 369.93 to 369.93 | schematic, extracted core | met |
+| idd_off_analog | Disabled current of the analog blocks and stop, without the lock detector and its switch, from the share copy, reference running (transistors, extracted core) | at most 400 | 371.03 | nA | fast | 371.03 to 371.03 | schematic, extracted core | met |
 | floating_nodes | Nodes more than 0.1 V from a rail with en low, from the operating point (transistors) | at most 0 | 0 |  | tt | 0 to 0 | schematic, extracted core | met |
 | hold_release | Supply at which hold falls on the 100 us ramp with en high, low enough for the bias rows' 300 ns from 1.08 V (transistors) | at most 1.03 | 0.9352 | V | slow | 0.846 to 0.9352 | schematic | met |
 | release_margin | Supply at which hold falls on the 100 us ramp less the lowest supply at which the ring on its floor current runs and both dividers toggle (transistors) | at least 0.05 | 0.17268 | V | slow | 0.17268 to 0.25788 | schematic, extracted core | met |
@@ -140,11 +145,18 @@ From the CI of commit 57fef3c (`bash .ci/run` on a clean clone with an empty HOM
 | disable_min_pulse | Shortest high or low pulse of clk_out from the first of nine disables onward, the last pulse before each stop and the first after each wake included, as a share of the running period (transistors, extracted core) | at least 40 | 43.706 | % | slow | 43.706 to 45.15 | schematic, extracted core | met |
 | disable_idle | Disables after which clk_out is not low, hold not high or run not low just before the next wake, at least 100 ns after en falls (transistors, extracted core) | at most 0 | 0 |  | tt | 0 to 0 | schematic, extracted core | met |
 | disable_phase_coverage | Widest gap between the nine disable phases as a share of the running period, so the disables cover the whole clk_out period | at most 25 | 19.207 | % | slow | 15.456 to 19.207 | schematic, extracted core | met |
-| ready_after_lock | ready's rise less the lock time, from enable, with the detector's synthesised netlist as logic through d_cosim (transistors, extracted core) | at least 0, at most 2 | 1.2712 | us | slow | 1.1668 to 1.2712 | schematic, extracted core | met |
-| lockdet_switch_drop | Drop across the lock detector's header switch, worst of four reference periods averaged, detector counting at 24 MHz on its stdcell transistors | at most 20 | 6.2849 | mV | slow | 6.2849 to 6.2849 | schematic | met |
-| lockdet_rail_up | vddd_sw at 95% of vddd after en, against hold's 100 ns or more, so the detector powers up into reset (transistors) | at most 50 | 8.7814 | ns | slow | 8.7814 to 8.7814 | schematic | met |
-| lockdet_ready_powerup | ready while vddd_sw rises and hold is high (transistors) | at most 0.1 | 3.6726e-05 | V | slow | 3.6726e-05 to 3.6726e-05 | schematic | met |
-| lockdet_switch_leak | Current of the detector's switch and isolation gate from vddd and vdd with en low, detector on its stdcell transistors (transistors) | at most 100 | 6.1157 | nA | fast | 6.1157 to 6.1157 | schematic | met |
+| ready_after_lock | ready's rise less the lock time, from enable, with the detector's synthesised netlist as logic through d_cosim (transistors, extracted core) | at least 0, at most 2 | 1.2918 | us | fast | 1.1669 to 1.2918 | schematic, extracted core | met |
+| ready_ref_loss | ready's fall after the last rising reference edge with the reference stopped while locked, worst over the corners' parameters (RTL around the real-number model) | at most 300 | 143.65 | ns | tt | 143.65 to 143.65 | RTL around the model | met |
+| ready_en_pulse | ready's rise less the 500 ppm re-lock after en low for 15 ns while locked, least over the corners' parameters (RTL around the real-number model) | at least 0 | 1.0629 | us | tt | 1.0629 to 1.0629 | RTL around the model | met |
+| lockdet_ready_disable | ready's highest level from 1 ns after en falls until en rises, with ready high before, worst of four full disables at quarter-period phases of clk_out (transistors: lockdet_pwr and stop, the kit's sg13g2_and2_1 on the switched rail with its inputs tied to it) | at most 0.1 | 2.1365e-05 | V | slow | 1.8654e-05 to 2.1365e-05 | schematic | met |
+| lockdet_ready_short_pulse | ready's highest level from 1 ns after en falls until en rises, for en low 15 ns between two falls of clk_out, with ready high before (transistors: lockdet_pwr and stop, the kit's sg13g2_and2_1 on the switched rail with its inputs tied to it) | at most 0.1 | 2.688e-05 | V | slow | 2.2415e-05 to 2.688e-05 | schematic | met |
+| lockdet_rail_short_pulse | vddd_sw's lowest level as a share of vddd during and 100 ns after en low 15 ns between two falls of clk_out, with the detector's 1 pF and 23 uA on the rail (transistors: lockdet_pwr and stop) | at least 95 | 99.454 | % | slow | 99.454 to 99.768 | schematic | met |
+| lockdet_hold_short_pulse | hold's highest level during and 100 ns after en low 15 ns between two falls of clk_out (transistors: stop) | at most 0.1 | 6.8232e-05 | V | fast | 3.2206e-05 to 6.8232e-05 | schematic | met |
+| lockdet_ready_relock | ready low from the end of en low 15 ns between two falls of clk_out while locked until it rises again, at least K = 5 windows of W = 8 reference cycles, ideal locked clocks (detector's synthesised netlist as logic through d_cosim, lockdet_pwr and stop on transistors) | at least 1.667 | 1.9747 | us | fast | 1.9747 to 1.9751 | schematic, detector as gate netlist | met |
+| lockdet_switch_drop | Drop across the lock detector's header switch, worst of four reference periods averaged, detector counting at 24 MHz on its stdcell transistors | at most 20 | 5.8927 | mV | slow | 5.8927 to 5.8927 | schematic | met |
+| lockdet_rail_up | vddd_sw at 95% of vddd after en, against hold's 100 ns or more, so the detector powers up into reset (transistors) | at most 50 | 8.4913 | ns | slow | 8.4913 to 8.4913 | schematic | met |
+| lockdet_ready_powerup | ready while vddd_sw rises and hold is high (transistors) | at most 0.1 | 0.00014818 | V | slow | 0.00014818 to 0.00014818 | schematic | met |
+| lockdet_switch_leak | Current of the detector's switch and isolation gate from vddd and vdd with en low, detector on its stdcell transistors (transistors) | at most 100 | 7.144 | nA | fast | 7.144 to 7.144 | schematic | met |
 | poly_noise_rppd | rppd output noise power over 4kTR in .noise | at least 0.9, at most 1.1 | 1 |  | tt | 1 to 1 | schematic, extracted core | met |
 | poly_noise_rsil | rsil output noise power over 4kTR in .noise | at least 0.9, at most 1.1 | 1 |  | tt | 1 to 1 | schematic, extracted core | met |
 
@@ -152,7 +164,7 @@ From the CI of commit 57fef3c (`bash .ci/run` on a clean clone with an empty HOM
 
 ## Jitter
 
-The jitter figure is a model estimate from .noise, not a transient measurement. One delay cell of the schematic is held at its switching point with the lock point's control current, its output noise current is turned into the ring's frequency noise (each of the four ring nodes is charged by the control current over a quarter period), and the free ring's phase noise is shaped by 1/(1 + G) of the loop that loop_pm measures at the corner, halved at the divide-by-two and integrated from 1 kHz to 20 MHz. The reference, the pump, the filter resistor and the V-to-I are taken as noiseless. The estimate is 69.0, 146.4 and 56.5 ps at tt, slow and fast (jitter bench, CI of commit 57fef3c), so the 52 ps stretch row is missed. At slow the cell's flicker noise near the loop's crossover carries most of it. doc/design_notes.md records three attempts to lower it, none adopted.
+The jitter figure is a model estimate from .noise, not a transient measurement. One delay cell of the schematic is held at its switching point with the lock point's control current, its output noise current is turned into the ring's frequency noise (each of the four ring nodes is charged by the control current over a quarter period), and the free ring's phase noise is shaped by 1/(1 + G) of the loop that loop_pm measures at the corner, halved at the divide-by-two and integrated from 1 kHz to 20 MHz. The reference, the pump, the filter resistor and the V-to-I are taken as noiseless. The estimate is 69.2, 146.4 and 56.5 ps at tt, slow and fast (jitter bench, CI of commit ca053ce), so the 52 ps stretch row is missed. At slow the cell's flicker noise near the loop's crossover carries most of it. doc/design_notes.md records three attempts to lower it, none adopted.
 
 ## Curves
 
@@ -221,4 +233,4 @@ module chip_tb;
 endmodule
 ```
 
-`iverilog -g2012 -I model -I rtl chip_tb.sv && vvp a.out` prints "ready 5.067 us after enable, vctrl 0.651 V" and then "after disable: clk_out 0, ready 0". An 8 us run takes about 1.5 s. The model has no device noise and no supply dependence; the stop block's 250 ns timeout is a fixed value, and the filter is discharged at once when en falls.
+The example is model/chip_tb.sv. `iverilog -g2012 -I model -I rtl model/chip_tb.sv && vvp a.out` in Icarus, or `verilator --binary --timing -Imodel -Irtl model/chip_tb.sv --top-module chip_tb && obj_dir/Vchip_tb` in Verilator 5, prints "ready 5.150 us after enable, vctrl 0.651 V" and then "after disable: clk_out 0, ready 0" (both simulators, in the project's tests). An 8 us run takes about 2 s in Icarus. The model has no device noise and no supply dependence. The stop block's 250 ns timeout is a fixed value, and the filter's discharge switches are modelled as 5.1 kOhm each, fitted at tt.

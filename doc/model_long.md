@@ -10,12 +10,12 @@ Written by `make model-long` (tools/model_long.py, bench benches/model_long.sv).
 
 | Event | At (us) | Lock from the event (us) | ready rises (us) | ready falls (us) | Last clk_out rise (us) |
 |---|---|---|---|---|---|
-| en rises | 0.100 | 2.840 | 4.132 |  |  |
+| en rises | 0.100 | 2.840 | 3.965 |  |  |
 | reference delayed by 90 degrees | 40.000 | 0.950 |  |  |  |
-| reference delayed by 270 degrees | 70.000 | 1.190 | 1.940 | 0.190 |  |
-| en falls | 100.000 |  |  | 0.000 | 0.009 |
-| en rises | 100.400 | 2.832 | 4.123 |  |  |
-| en falls | 140.000 |  |  | 0.000 | 0.009 |
+| reference delayed by 270 degrees | 70.000 | 1.190 | 2.065 | 0.133 |  |
+| en falls | 100.000 |  |  | 0.000 | 0.002 |
+| en rises | 100.400 | 2.832 | 3.957 |  |  |
+| en falls | 140.000 |  |  | 0.000 | 0.002 |
 | en rises | 150.000 | 2.857 | 4.023 |  |  |
 | reference delayed by 180 degrees | 180.000 | 1.086 |  |  |  |
 
@@ -23,24 +23,24 @@ Written by `make model-long` (tools/model_long.py, bench benches/model_long.sv).
 
 | Event | At (us) | Lock from the event (us) | ready rises (us) | ready falls (us) | Last clk_out rise (us) |
 |---|---|---|---|---|---|
-| en rises | 0.100 | 3.944 | 5.215 |  |  |
+| en rises | 0.100 | 3.944 | 5.090 |  |  |
 | reference delayed by 90 degrees | 40.000 | 1.242 |  |  |  |
-| reference delayed by 270 degrees | 70.000 | 1.523 | 2.023 | 0.190 |  |
-| en falls | 100.000 |  |  | 0.000 | 0.012 |
-| en rises | 100.400 | 3.852 | 5.123 |  |  |
-| en falls | 140.000 |  |  | 0.000 | 0.012 |
-| en rises | 150.000 | 4.002 | 5.273 |  |  |
+| reference delayed by 270 degrees | 70.000 | 1.523 | 2.023 | 0.127 |  |
+| en falls | 100.000 |  |  | 0.000 | 0.002 |
+| en rises | 100.400 | 3.810 | 4.957 |  |  |
+| en falls | 140.000 |  |  | 0.000 | 0.002 |
+| en rises | 150.000 | 4.002 | 5.148 |  |  |
 | reference delayed by 180 degrees | 180.000 | 1.419 |  |  |  |
 
 ### fast
 
 | Event | At (us) | Lock from the event (us) | ready rises (us) | ready falls (us) | Last clk_out rise (us) |
 |---|---|---|---|---|---|
-| en rises | 0.100 | 2.007 | 3.382 |  |  |
+| en rises | 0.100 | 2.007 | 3.298 |  |  |
 | reference delayed by 90 degrees | 40.000 | 0.742 |  |  |  |
 | reference delayed by 270 degrees | 70.000 | 0.982 |  |  |  |
-| en falls | 100.000 |  |  | 0.000 | 0.005 |
-| en rises | 100.400 | 1.998 | 3.373 |  |  |
-| en falls | 140.000 |  |  | 0.000 | 0.005 |
-| en rises | 150.000 | 2.023 | 3.232 |  |  |
+| en falls | 100.000 |  |  | 0.000 | 0.002 |
+| en rises | 100.400 | 2.040 | 3.290 |  |  |
+| en falls | 140.000 |  |  | 0.000 | 0.002 |
+| en rises | 150.000 | 2.023 | 3.315 |  |  |
 | reference delayed by 180 degrees | 180.000 | 0.877 |  |  |  |
