@@ -237,7 +237,7 @@ Held before the retention sleep was built, on the plan's sleep section against t
      - CI budget. 202 user-minutes at the last landing, plus about 60 for the sleep benches, against 180.
      - S
      - pll_lock at reltol = 1e-3, cheaper block runs, pll_off and vco_tune at a coarser step, lockdet_pwr at reltol = 3e-4 (design notes, Bench run time). idd_sleep is to join pll_off and the sleep pulses disable_pulse.
-     - CI user time recorded in the README: 156.1 minutes of user time and 34.8 of wall time on 8 cores in the CI of commit ca053ce, against 202.2 at the landing before (183.7 on a clean clone of 650d887). That meets 180 but not the 140 that would leave room for the re-lock bench.
+     - CI user time recorded in the README: 157.7 minutes of user time and 34.1 of wall time on 8 cores in the CI of commit 27573e1, against 202.2 at the landing before (183.7 on a clean clone of 650d887). That meets 180 but not the 140 that would leave room for the re-lock bench.
    * - 4
      - The model's re-lock against transistors. A 5 ns error in the first fb_ck edge moves a 0.9 us re-lock by 19%, and the model's ring start delay was measured from the floor current.
      - M
@@ -252,17 +252,17 @@ Held before the retention sleep was built, on the plan's sleep section against t
      - Reference lost while locked. clk_out fell from 48 to 22 MHz within 100 ns, and ready stayed high 0.87 us, because the fb-domain watchdog waited 7 stretching fb_ck cycles behind its synchroniser.
      - S
      - A half-cycle synchroniser on the reference toggle and a timeout of one fb_ck cycle, so ready falls at the first fb_ck cycle without a reference edge. The datasheet states the reference's 500 ppm tolerance.
-     - ``ready_ref_loss`` (own, at most 300 ns): 143.6 ns worst, 64.7 to 143.6 ns over the three corners' parameters, against 0.87 us before, in the CI of commit ca053ce (lockdet_bench, the reference stopped low and high while locked, RTL around the model at each corner's parameters). The transistor loop with the reference stopped was not run again.
+     - ``ready_ref_loss`` (own, at most 300 ns): 143.6 ns worst, 64.7 to 143.6 ns over the three corners' parameters, against 0.87 us before, in the CI of commit 27573e1 (lockdet_bench, the reference stopped low and high while locked, RTL around the model at each corner's parameters). The transistor loop with the reference stopped was not run again.
    * - 7
      - en falls while ready is high. The isolation NAND's stack node was parked at vss by a device on enb, so with en low the gate was an inverter of ready_raw, and ready stayed low only because the ready_raw clamp beat the detector's output stage. The co-simulated detector's ideal bridge showed a full pulse.
      - M
      - en's device next to the output, ready_raw's below it, the park between them. The bridge drives ready_raw through the pull-up of the detector's last cell (sg13g2_and2_1, 2.90 kOhm at typ from its Liberty).
-     - ``lockdet_ready_disable`` (own, at most 0.1 V) at every corner, with the kit's sg13g2_and2_1 on the collapsing rail holding ready_raw high: 19 to 21 uV at tt, slow and fast in the CI of commit ca053ce (lockdet_disable, transistors). With the old stack order the same bench reads 1.20 V at tt. No other gate on the always-on supply takes an input from the switched rail.
+     - ``lockdet_ready_disable`` (own, at most 0.1 V) at every corner, with the kit's sg13g2_and2_1 on the collapsing rail holding ready_raw high: 19 to 21 uV at tt, slow and fast in the CI of commit 27573e1 (lockdet_disable, transistors). With the old stack order the same bench reads 1.20 V at tt. No other gate on the always-on supply takes an input from the switched rail.
    * - 8
      - A short en pulse cut the detector's rail but never reset it, so ready could rise while the loop re-acquired.
      - S
      - The header and the rail's pull-down follow the stop block's run, so the rail drops only once hold is high, and the detector resets on hold or not en. The model does the same.
-     - ``lockdet_rail_short_pulse``, ``lockdet_hold_short_pulse`` and ``lockdet_ready_short_pulse`` (own) at every corner, en low 15 ns between two falls of clk_out: rail at least 99.45% of vddd, hold at most 68 uV and ready at most 27 uV over the three corners, against a rail of 10 mV at tt and 154 mV at slow before (lockdet_disable, transistors, CI of commit ca053ce). ``lockdet_ready_relock`` (own, at least 1.667 us): 1.975 us at every corner (lockdet_pulse, detector as gate netlist through d_cosim). ``ready_en_pulse`` (own, at least 0): 1.063 us least, 1.063 to 1.208 us over the three corners' parameters (lockdet_bench, model).
+     - ``lockdet_rail_short_pulse``, ``lockdet_hold_short_pulse`` and ``lockdet_ready_short_pulse`` (own) at every corner, en low 15 ns between two falls of clk_out: rail at least 99.45% of vddd, hold at most 68 uV and ready at most 27 uV over the three corners, against a rail of 10 mV at tt and 154 mV at slow before (lockdet_disable, transistors, CI of commit 27573e1). ``lockdet_ready_relock`` (own, at least 1.667 us): 1.975 us at every corner (lockdet_pulse, detector as gate netlist through d_cosim). ``ready_en_pulse`` (own, at least 0): 1.063 us least, 1.063 to 1.208 us over the three corners' parameters (lockdet_bench, model).
    * - 9
      - The model restarted a ring that never stopped after a short en pulse, so clk_out held its level about 100 ns.
      - M

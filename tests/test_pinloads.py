@@ -97,15 +97,21 @@ def test_liberty_without_unit_fails():
         pinloads.input_capacitances(LIBERTY.replace("capacitive_load_unit (1,pf);", ""))
 
 
-def test_command_writes_parameters(tmp_path):
+def run_command(tmp_path, liberty_text, netlist_text, options):
+    """Run the command on files written from the texts; return the output's lines."""
     liberty = tmp_path / "cells.lib"
     netlist = tmp_path / "top.v"
     output = tmp_path / "loads.spice"
-    liberty.write_text(LIBERTY)
-    netlist.write_text(NETLIST)
-    assert pinloads.main([str(netlist), str(liberty), str(output), "--ports", "clk", "d"]) == 0
-    lines = output.read_text().splitlines()
+    liberty.write_text(liberty_text)
+    netlist.write_text(netlist_text)
+    assert pinloads.main([str(netlist), str(liberty), str(output)] + options) == 0
+    return output.read_text().splitlines()
+
+
+def test_command_writes_parameters(tmp_path):
+    lines = run_command(tmp_path, LIBERTY, NETLIST, ["--ports", "clk", "d"])
     assert ".param cin_clk=6.000f  ; 2 pins" in lines
+    liberty, output = tmp_path / "cells.lib", tmp_path / "loads.spice"
     assert pinloads.main([str(tmp_path / "none.v"), str(liberty), str(output), "--ports", "clk"]) == 1
 
 
@@ -227,13 +233,8 @@ def test_port_without_one_driver_fails(netlist):
 
 
 def test_command_writes_the_drive(tmp_path):
-    liberty = tmp_path / "cells.lib"
-    netlist = tmp_path / "top.v"
-    output = tmp_path / "loads.spice"
-    liberty.write_text(DRIVE)
-    netlist.write_text(DRIVEN)
-    assert pinloads.main([str(netlist), str(liberty), str(output), "--ports", "a", "--drivers", "q"]) == 0
-    lines = output.read_text().splitlines()
+    lines = run_command(tmp_path, DRIVE, DRIVEN, ["--ports", "a", "--drivers", "q"])
     assert ".param cin_a=5.000f  ; 2 pins" in lines
     assert ".param rout_q=2000.0  ; pull-up of and2 X" in lines
-    assert pinloads.main([str(netlist), str(liberty), str(output), "--ports", "a", "--drivers", "n9"]) == 1
+    files = [str(tmp_path / name) for name in ("top.v", "cells.lib", "loads.spice")]
+    assert pinloads.main(files + ["--ports", "a", "--drivers", "n9"]) == 1

@@ -19,7 +19,7 @@ The datasheet, doc/datasheet.md, gives the sequence, ready's rule, every row of 
 
 ## Results
 
-These figures come from `signoff run signoff/pll.toml` inside `bash .ci/run` on a clean clone of commit ca053ce with an empty HOME. "Extracted core" means the VCO core from its drawn layout (capacitance only) and every other block from its schematic with estimated wire loads, although signoff's own row lines say "on the schematic". The lock detector runs as its synthesised gate netlist in Icarus through d_cosim inside pll_lock, and as the kit's stdcell transistors in pll_off.
+These figures come from `signoff run signoff/pll.toml` inside `bash .ci/run` on a clean clone of commit 27573e1 with an empty HOME. "Extracted core" means the VCO core from its drawn layout (capacitance only) and every other block from its schematic with estimated wire loads, although signoff's own row lines say "on the schematic". The lock detector runs as its synthesised gate netlist in Icarus through d_cosim inside pll_lock, and as the kit's stdcell transistors in pll_off.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -94,7 +94,7 @@ The detector's checks run in Icarus and in the kit's stock OpenROAD flow, all in
 | en low 15 ns between two falls of clk_out: vddd_sw's lowest level, hold's highest, ready's highest, worst corner | 99.45%, 68 uV, 27 uV | lockdet_disable (transistors) |
 | ready low after that pulse, with ideal locked clocks | 1.975 us (at least 1.667) | lockdet_pulse (gate netlist through d_cosim) |
 
-The setup slack is set by the 3 ns that the flow allows the reference watchdog's first stage, so that it keeps at least 17 ns of the half period to resolve. The figures are from the CI of commit ca053ce. The planted fault lockdet_window_not_cleared (a patch that keeps the good-window counter from clearing on a bad window) fails lockdet_bench.
+The setup slack is set by the 3 ns that the flow allows the reference watchdog's first stage, so that it keeps at least 17 ns of the half period to resolve. The figures are from the CI of commit 27573e1. The planted fault lockdet_window_not_cleared (a patch that keeps the good-window counter from clearing on a bad window) fails lockdet_bench.
 
 ## Real-number model
 
@@ -115,7 +115,7 @@ The wiring figures are from `signoff run signoff/vco_core.toml` and its extracte
 
 ## Disabled current and loop figures
 
-pll_off runs a second copy of the top level with one ammeter a block. Its share of the disabled current at fast (ff, 1.32 V, 85 C), in the CI of commit ca053ce, with the detector's stdcell transistors behind its switch:
+pll_off runs a second copy of the top level with one ammeter a block. Its share of the disabled current at fast (ff, 1.32 V, 85 C), in the CI of commit 27573e1, with the detector's stdcell transistors behind its switch:
 
 | Block | nA |
 |---|---|
@@ -189,6 +189,6 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Pytho
 
 ## Run times
 
-The whole CI of commit ca053ce (`bash .ci/run` on a clean clone with an empty HOME and shared/ beside it, on this machine's 8 cores) exited 0 in 34.8 minutes of wall time and 156.1 minutes of user time (1.3 minutes of system time): 267 unit tests passed, crossings SIGNOFF PASS, pll SIGNOFF PASS (57 of 57 rows, jitter reported as a missed stretch row, four of four faults caught), vco_core SIGNOFF PASS (one fault caught). crossings and vco_core ran beside pll on one core each. A second clean-clone CI, of commit e286e06 (documents only changed since ca053ce), exited 0 in 33.5 minutes of wall time and 155.1 of user time with the same verdicts. That is within the 180 user-minutes that a 2-core machine has within its 120-minute limit, but above the 140 that would leave room for the retention sleep's re-lock bench (about 40 user-minutes), so that stage needs a further cut of about 16 minutes.
+The whole CI of commit 27573e1 (`bash .ci/run` on a clean clone with an empty HOME and shared/ beside it, on this machine's 8 cores) exited 0 in 34.1 minutes of wall time and 157.7 minutes of user time (1.3 minutes of system time): 267 unit tests passed, crossings SIGNOFF PASS, pll SIGNOFF PASS (57 of 57 rows, jitter reported as a missed stretch row, four of four faults caught), vco_core SIGNOFF PASS (one fault caught). crossings and vco_core ran beside pll on one core each. That is within the 180 user-minutes that a 2-core machine has within its 120-minute limit, but above the 140 that would leave room for the retention sleep's re-lock bench (about 40 user-minutes), so that stage needs a further cut of about 18 minutes.
 
 Most of the time is still pll_lock, whose 8.1 us transistor run (168,264 points at tt) takes about 23 minutes of one core a corner at reltol = 1e-3, against 30 at 1e-4. Its step limit of 50 ps sets the point count. A 100 ps limit would cut it to about 14 minutes but stops with timestep too small at fast. The cuts of this CI against the CI of commit 57fef3c (202.2 user-minutes) and a clean clone of 650d887 (183.7) are in doc/design_notes.md (Bench run time), each with its runs and its figures before and after at every corner: pll_lock, the model's block runs, loop_pm_tune (loop_pm and jitter), vco_tune and pll_off at a looser reltol or a coarser step, and lockdet_pwr at reltol = 3e-4. The new benches for ready cost about 5 minutes (lockdet_pulse about 1.2 minutes a corner, lockdet_disable 16 s a corner), and the model's Verilator test about 10 s.

@@ -83,7 +83,7 @@ The lock detector counts in windows of W = 8 reference cycles. fb_ck drives a 4-
 | en low for less than a clk_out period | low at once, the detector reset; rises again K good windows after en returns, after the loop is back within 500 ppm |
 | fb_ck 1% off | falls within 53 reference cycles |
 
-The promise is that ready never rises before clk_out is within 500 ppm of 48 MHz (the lock time's definition) and always rises within 2 us after it. lockdet_bench checks it on the real-number model at each corner's parameters, with hold's release swept across one window, from power-up with en high, with en toggled during acquisition and after an en pulse of 15 ns while locked: ready rose 1.125 to 1.292 us after lock in every lock case and 1.063 to 1.208 us after the re-lock that follows the pulse (RTL around the model, failures = 0). With the reference stopped while locked, ready fell 64.7 to 143.6 ns after the last rising reference edge over the three corners' parameters. pll_lock checks the promise on the transistor loop with the detector's synthesised netlist as logic: ready rose 1.167, 1.188 and 1.292 us after lock at tt, slow and fast (ready_after_lock, CI of commit ca053ce, schematic blocks with the extracted core).
+The promise is that ready never rises before clk_out is within 500 ppm of 48 MHz (the lock time's definition) and always rises within 2 us after it. lockdet_bench checks it on the real-number model at each corner's parameters, with hold's release swept across one window, from power-up with en high, with en toggled during acquisition and after an en pulse of 15 ns while locked: ready rose 1.125 to 1.292 us after lock in every lock case and 1.063 to 1.208 us after the re-lock that follows the pulse (RTL around the model, failures = 0). With the reference stopped while locked, ready fell 64.7 to 143.6 ns after the last rising reference edge over the three corners' parameters. pll_lock checks the promise on the transistor loop with the detector's synthesised netlist as logic: ready rose 1.167, 1.188 and 1.292 us after lock at tt, slow and fast (ready_after_lock, CI of commit 27573e1, schematic blocks with the extracted core).
 
 ready compares fb_ck with the reference, not with an absolute frequency. With a reference more than 500 ppm off 24 MHz the loop follows it, and ready rises while clk_out is outside the 500 ppm window around 48 MHz, so ready's promise holds only for a reference within 500 ppm.
 
@@ -95,7 +95,7 @@ The table is written by `tools/datasheet.py` from the `spec/table.md` of a `sign
 
 <!-- results: written by tools/datasheet.py, do not edit by hand -->
 
-From the CI of commit ca053ce (`bash .ci/run` on a clean clone with an empty HOME, SIGNOFF PASS).
+From the CI of commit 27573e1 (`bash .ci/run` on a clean clone with an empty HOME, SIGNOFF PASS).
 
 | Row | Parameter | Limit | Worst | Unit | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -164,7 +164,7 @@ From the CI of commit ca053ce (`bash .ci/run` on a clean clone with an empty HOM
 
 ## Jitter
 
-The jitter figure is a model estimate from .noise, not a transient measurement. One delay cell of the schematic is held at its switching point with the lock point's control current, its output noise current is turned into the ring's frequency noise (each of the four ring nodes is charged by the control current over a quarter period), and the free ring's phase noise is shaped by 1/(1 + G) of the loop that loop_pm measures at the corner, halved at the divide-by-two and integrated from 1 kHz to 20 MHz. The reference, the pump, the filter resistor and the V-to-I are taken as noiseless. The estimate is 69.2, 146.4 and 56.5 ps at tt, slow and fast (jitter bench, CI of commit ca053ce), so the 52 ps stretch row is missed. At slow the cell's flicker noise near the loop's crossover carries most of it. doc/design_notes.md records three attempts to lower it, none adopted.
+The jitter figure is a model estimate from .noise, not a transient measurement. One delay cell of the schematic is held at its switching point with the lock point's control current, its output noise current is turned into the ring's frequency noise (each of the four ring nodes is charged by the control current over a quarter period), and the free ring's phase noise is shaped by 1/(1 + G) of the loop that loop_pm measures at the corner, halved at the divide-by-two and integrated from 1 kHz to 20 MHz. The reference, the pump, the filter resistor and the V-to-I are taken as noiseless. The estimate is 69.2, 146.4 and 56.5 ps at tt, slow and fast (jitter bench, CI of commit 27573e1), so the 52 ps stretch row is missed. At slow the cell's flicker noise near the loop's crossover carries most of it. doc/design_notes.md records three attempts to lower it, none adopted.
 
 ## Curves
 

@@ -162,7 +162,7 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 
 **pll_lock timed out in CI.** In the CI of commit eb38780 the machine also ran two supply-ramp runs and other simulations, at a load of about 11 on 8 cores, and pll_lock at every corner reached signoff's 40-minute time-out, as did lockdet_pwr at slow its 20 minutes. Their CPU times alone are about 35 and 14 minutes. Fix: time-outs of 90 and 45 minutes, so that a loaded machine or a 2-core one running two benches at once still finishes.
 
-**CI over its time budget.** The CI of commit 57fef3c took 202.2 minutes of user time against 180, and a clean clone of 650d887 183.7, about half of it in pll_lock's 8.1 us transistor run (30 minutes of one core a corner). The loop's block runs are made three times a corner, by pll_lock for the model, by loop_pm and by jitter, and each bench keeps its own. The cuts below were measured on the working tree before commit ca053ce, one `signoff sim` of one bench at one corner with at most three of our runs at once, schematic blocks with the extracted core. A change was kept only where every figure of the bench moved by less than a tenth of its margin at every corner. The whole CI's time is in the README.
+**CI over its time budget.** The CI of commit 57fef3c took 202.2 minutes of user time against 180, and a clean clone of 650d887 183.7, about half of it in pll_lock's 8.1 us transistor run (30 minutes of one core a corner). The loop's block runs are made three times a corner, by pll_lock for the model, by loop_pm and by jitter, and each bench keeps its own. The cuts below were measured on the working tree before commit ea7e662, one `signoff sim` of one bench at one corner with at most three of our runs at once, schematic blocks with the extracted core. A change was kept only where every figure of the bench moved by less than a tenth of its margin at every corner. The whole CI's time is in the README.
 
 *Where pll_lock's steps go.* The deck ran with `.tran 50p` and no maximum step, so ngspice's limit was 50 ps and 8.1 us could not take fewer than 162,000 points. In a 1.5 us run at tt with reltol = 1e-3, 31,115 of 33,014 points were 45 to 55 ps long, so the step limit, not the tolerance, sets the count, and a locked microsecond costs the same as an acquiring one. With a 100 ps limit the count halved (17,562 points), and in the full runs about 60% of the points sat on the new limit (91,269 points at tt, 88,356 at slow).
 
@@ -178,7 +178,7 @@ Failures met while designing, each with its cause and the fix. Figures are schem
 | idd_locked_ua (at most 800) | 169.58 | 169.84 | | | | |
 | ready_after_lock_us (0 to 2) | 1.167 | 1.167 | 1.27 | 1.271 | 1.17 | 1.167 |
 
-Before is the working tree at reltol = 1e-4 at tt and slow, and the CI of commit 57fef3c at fast. After is a copy of the deck with the new settings. The CI of commit ca053ce, which also holds the detector's new logic, its output resistance and its rail on run, gave lock times of 2.8404, 3.8198 and 2.0485 us, errors of 2.86, 1.08 and 3.55 ppm, duty cycles of 49.82, 49.73 and 49.86% and 169.29 uA at tt, every one within a tenth of its margin of the figures before.
+Before is the working tree at reltol = 1e-4 at tt and slow, and the CI of commit 57fef3c at fast. After is a copy of the deck with the new settings. The CI of commit 27573e1, which also holds the detector's new logic, its output resistance and its rail on run, gave lock times of 2.8404, 3.8198 and 2.0485 us, errors of 2.86, 1.08 and 3.55 ppm, duty cycles of 49.82, 49.73 and 49.86% and 169.29 uA at tt, every one within a tenth of its margin of the figures before.
 
 *The model's block runs.* model_start and model_tune spent about three quarters of their time in 500 and 620 ns of running ring at the 50 ps limit. Both now run at reltol = 1e-3 with a 100 ps limit, and the block runs with the model took 84, 80 and 99 s at tt, slow and fast against 131, 126 and 157 s, with the model's lock time unchanged to 0.1 ns (2.8399, 3.9437 and 2.0067 us) and its parameters within 0.2%. model_pfd stays as it was, because its reset widths moved by 9% at fast with those settings, and so does loop_pm_delay, whose loop delay moved by 3% at slow with reltol = 1e-3 and by 11% at tt with the 100 ps limit.
 
@@ -206,7 +206,7 @@ Before is the working tree at reltol = 1e-4 at tt and slow, and the CI of commit
 
 **A sustained 1% error re-raises ready.** With fb_ck held 1% off, ready falls within 53 reference cycles of the step, but it rose again five times in the next 20 us, because between slips (one per 100 cycles) the windows are exact and 40 cycles cannot see the error. lockdet_bench checks the fall and prints the re-rises. Not changed: the loop itself cannot hold a 1% error, so the case needs a broken ring.
 
-**ready stayed high 0.87 us after the reference stopped.** The fb_ck-domain watchdog waited for 7 fb_ck cycles without a reference edge behind a three-flop synchroniser, while the pump stepped vctrl down by Icp R and the fb_ck cycles stretched to 80 or 90 ns. Fix: a half-cycle synchroniser. The reference toggle is caught on fb_ck's rise, half a period from its change at lock, and read on fb_ck's fall, and one fb_ck cycle without a reference edge drops ref_ok. On the model ready now falls 64.7 to 143.6 ns after the last rising reference edge over the three corners' parameters (lockdet_bench, real-number model, CI of commit ca053ce). The flow holds the first stage's paths to 3 ns so that at least 17 ns stay for resolution, which makes it the tightest path (setup slack 1.38 ns at slow against 19.3 before, lockdet_flow in the CI of commit ca053ce).
+**ready stayed high 0.87 us after the reference stopped.** The fb_ck-domain watchdog waited for 7 fb_ck cycles without a reference edge behind a three-flop synchroniser, while the pump stepped vctrl down by Icp R and the fb_ck cycles stretched to 80 or 90 ns. Fix: a half-cycle synchroniser. The reference toggle is caught on fb_ck's rise, half a period from its change at lock, and read on fb_ck's fall, and one fb_ck cycle without a reference edge drops ref_ok. On the model ready now falls 64.7 to 143.6 ns after the last rising reference edge over the three corners' parameters (lockdet_bench, real-number model, CI of commit 27573e1). The flow holds the first stage's paths to 3 ns so that at least 17 ns stay for resolution, which makes it the tightest path (setup slack 1.38 ns at slow against 19.3 before, lockdet_flow in the CI of commit 27573e1).
 
 **A short en pulse left the detector in any state.** With en low for 15 ns between two falls of clk_out, hold stays low, but the rail switched on en and fell to 10 mV at tt and 154 mV at slow, so the flip-flops came back in any state with no reset while the filter's discharge switches had pulled vctrl down. Fix: the detector resets on hold or not en, and its rail follows the stop block's run, so the rail drops only once hold is high. Resetting on not en alone would not do, because the rail would then rise again after the pulse with the reset already released.
 
@@ -222,11 +222,11 @@ Before is the working tree at reltol = 1e-4 at tt and slow, and the CI of commit
 
 **Numeric net names.** Yosys's `_000_` became node `000` in the SPICE netlist. Fix: the converter prefixes numeric names with `n`.
 
-**The isolation gate was an inverter of ready_raw with en low.** Its stack had the ready_raw device next to nready and the en device below it, parked at vss, so with en low a high ready_raw still pulled nready down. Once the rail follows run, ready would stay at full supply until clk_out fell (1.20 V at tt in lockdet_disable, schematic, a design run before commit 952ab3d). Fix: en's device next to the output, ready_raw's below it and the park between them.
+**The isolation gate was an inverter of ready_raw with en low.** Its stack had the ready_raw device next to nready and the en device below it, parked at vss, so with en low a high ready_raw still pulled nready down. Once the rail follows run, ready would stay at full supply until clk_out fell (1.20 V at tt in lockdet_disable, schematic, a design run before commit 16d2469). Fix: en's device next to the output, ready_raw's below it and the park between them.
 
-**ready fell slowly after en at slow.** 1 ns after en crossed half supply ready was still at 0.31 V at slow (lockdet_disable, schematic, a design run before commit 952ab3d), behind a 0.6u/0.3u en pull-up and a 1 um output NMOS into 100 fF. Fix: the en PMOS at 1.2u/0.13u (it is on in sleep, so the shorter length costs no leakage) and the output NMOS at 2 um. ready is now under 0.03 mV 1 ns after en at every corner (lockdet_disable, schematic, CI of commit ca053ce), and the switch and isolation leak 0.39 nA more at fast.
+**ready fell slowly after en at slow.** 1 ns after en crossed half supply ready was still at 0.31 V at slow (lockdet_disable, schematic, a design run before commit 16d2469), behind a 0.6u/0.3u en pull-up and a 1 um output NMOS into 100 fF. Fix: the en PMOS at 1.2u/0.13u (it is on in sleep, so the shorter length costs no leakage) and the output NMOS at 2 um. ready is now under 0.03 mV 1 ns after en at every corner (lockdet_disable, schematic, CI of commit 27573e1), and the switch and isolation leak 0.39 nA more at fast.
 
-**An ideal bridge on ready_raw.** In co-simulated runs the dac_bridge held ready_raw high whatever the clamp did. Fix: the bridge drives through the pull-up of the detector's output cell (sg13g2_and2_1), taken from the Liberty's rise-transition slope, 2.90 kOhm at typ (2.89 kOhm from a transistor run of the cell). pll_lock's point count moved by 0.015% (206,559 against 206,589 at tt, two design runs of the same deck before commit 952ab3d with and without the resistor).
+**An ideal bridge on ready_raw.** In co-simulated runs the dac_bridge held ready_raw high whatever the clamp did. Fix: the bridge drives through the pull-up of the detector's output cell (sg13g2_and2_1), taken from the Liberty's rise-transition slope, 2.90 kOhm at typ (2.89 kOhm from a transistor run of the cell). pll_lock's point count moved by 0.015% (206,559 against 206,589 at tt, two design runs of the same deck before commit 16d2469 with and without the resistor).
 
 **Cheaper settings for lockdet_pwr.** reltol = 1e-3, or a maximum step of 0.5 or 1 ns, stopped the slow run with timestep too small at node en. reltol = 3e-4 held: 10.6 against 14.5 minutes at slow with the drop, the rail's rise and ready at power-up moved by 0.017 mV, 0.007 ns and 0.005 mV.
 
@@ -246,7 +246,7 @@ Before is the working tree at reltol = 1e-4 at tt and slow, and the CI of commit
 
 **Verilator and the model.** Verilator stops on a `disable` that names a block outside its scope, and the model had three. Fix: one timer waits in a fork with `disable fork` and a plan counter, so any replan cuts the wait short. Three smaller traps followed: Verilator 5.046 took `$realtime * 1.0e-9` as an integer and truncated it to whole ns, so `$realtime` is read into a real first; it reads a comment whose first word is "verilator" as a pragma; and in Icarus threads started by fork/join_none shared the task's automatic variables, so a stale timer fired.
 
-**The filter in a short disable.** The model zeroed the filter when en fell. A 15 ns en-low pulse on the filter's transistors at tt (schematic, a design run before commit 952ab3d outside the project's benches) takes vctrl from 0.549 to 0.110 V and the R-C1 node to 0.487 V, which settle at 0.472 V, so the filter loses about 77 mV, not all of it. Fix: the discharge switches are modelled as 5.1 kOhm each, fitted at tt (6.8 and 4.7 kOhm at slow and fast), and both nodes decay in closed form while en is low. The model's settled charge matches within 2.5 mV, its vctrl dip is shallower (0.14 against 0.11 V). The slow and fast parameter files still use the tt value.
+**The filter in a short disable.** The model zeroed the filter when en fell. A 15 ns en-low pulse on the filter's transistors at tt (schematic, a design run before commit 16d2469 outside the project's benches) takes vctrl from 0.549 to 0.110 V and the R-C1 node to 0.487 V, which settle at 0.472 V, so the filter loses about 77 mV, not all of it. Fix: the discharge switches are modelled as 5.1 kOhm each, fitted at tt (6.8 and 4.7 kOhm at slow and fast), and both nodes decay in closed form while en is low. The model's settled charge matches within 2.5 mV, its vctrl dip is shallower (0.14 against 0.11 V). The slow and fast parameter files still use the tt value.
 
 ## Jitter estimate
 
