@@ -79,7 +79,7 @@ The lock detector counts in windows of W = 8 reference cycles. fb_ck drives a 4-
 | en low | low at once (isolation gate), and the detector's rail is off |
 | en rises | low until K good windows after hold falls: at least 40 reference cycles (1.67 us) plus about 8 cycles of synchronisers |
 | fb_ck stalls (ring stopped) | falls within 3 reference cycles |
-| ref_in stops | falls at the first fb_ck cycle without a reference edge, within 300 ns of the last reference edge; rises again 47 to 49 cycles after the reference returns |
+| ref_in stops | falls at the first fb_ck cycle without a reference edge, within 300 ns of the last reference edge; rises again K good windows after the loop is back within 500 ppm. The pump pulls vctrl down while the reference is away, so a longer stop costs a longer re-acquisition |
 | en low for less than a clk_out period | low at once, the detector reset; rises again K good windows after en returns, after the loop is back within 500 ppm |
 | fb_ck 1% off | falls within 53 reference cycles |
 

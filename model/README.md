@@ -10,7 +10,7 @@ The PFD, the pump, the filter, vco_ctrl and the ring are modelled as follows.
 |---|---|
 | refbuf | ref_ck is ref_in gated by en, with no delay |
 | PFD | up sets on ref_ck rising and down on fb_ck rising. Once both are set, up stays on for RESET_UP and down for RESET_DN, and input edges inside that time are lost |
-| Pump | ICP_UP while up is on, ICP_DN while down is on, nothing while en is low |
+| Pump | ICP_UP while up is on, ICP_DN while down is on, nothing while en is low, with no limit at the rails, so while the reference is stopped the model's vctrl and v1 fall below vss, which the macro's cannot, and a long stop gives a longer re-acquisition than the macro's |
 | Filter | R in series with C1, and C2 on vctrl |
 | lpf switches | while en is low, each filter node has R_DISCHARGE to ground |
 | vco_ctrl | one pole at CTRL_POLE between vctrl and the ring's control |
