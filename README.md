@@ -191,4 +191,6 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Pytho
 
 The whole CI of commit 27573e1 (`bash .ci/run` on a clean clone with an empty HOME and shared/ beside it, on this machine's 8 cores) exited 0 in 34.1 minutes of wall time and 157.7 minutes of user time (1.3 minutes of system time): 267 unit tests passed, crossings SIGNOFF PASS, pll SIGNOFF PASS (57 of 57 rows, jitter reported as a missed stretch row, four of four faults caught), vco_core SIGNOFF PASS (one fault caught). crossings and vco_core ran beside pll on one core each. A second clean-clone CI, of commit 3a534b4 (documents and one test helper changed since 27573e1), exited 0 in 31.0 minutes of wall time and 145.4 of user time with the same verdicts and the same table of figures. That is within the 180 user-minutes that a 2-core machine has within its 120-minute limit, but above the 140 that would leave room for the retention sleep's re-lock bench (about 40 user-minutes), so that stage needs a further cut of 5 to 18 minutes (the two runs differ by 12 user-minutes on the same machine).
 
+The clean-clone CI of commit 04a5abb (two documents changed since 0b98269) exited 0 with the same verdicts and, through tools/datasheet.py, the same table of figures, but took 66.3 minutes of wall time and 312.8 of user time (2.3 of system time) on a machine with 8 cores of a slower kind: pll_lock took 49.3 to 52.3 minutes a corner for the same 168,264 points at tt, and lockdet_pulse at tt alone on the idle machine took 111 s against about 72. On that machine the 180 user-minutes are missed (ci_time in signoff/pending).
+
 Most of the time is still pll_lock, whose 8.1 us transistor run (168,264 points at tt) takes about 23 minutes of one core a corner at reltol = 1e-3, against 30 at 1e-4. Its step limit of 50 ps sets the point count. A 100 ps limit would cut it to about 14 minutes but stops with timestep too small at fast. The cuts of this CI against the CI of commit 57fef3c (202.2 user-minutes) and a clean clone of 650d887 (183.7) are in doc/design_notes.md (Bench run time), each with its runs and its figures before and after at every corner: pll_lock, the model's block runs, loop_pm_tune (loop_pm and jitter), vco_tune and pll_off at a looser reltol or a coarser step, and lockdet_pwr at reltol = 3e-4. The new benches for ready cost about 5 minutes (lockdet_pulse about 1.2 minutes a corner, lockdet_disable 16 s a corner), and the model's Verilator test about 10 s.
